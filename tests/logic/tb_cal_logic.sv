@@ -116,6 +116,7 @@ module tb_cal_logic;
     #2000;
     $sformat(detail, "code %b cal_done %b master_pd %b det_rst %b share %b strobe %b",
              code, cal_done, master_pd, det_rst, share, strobe);
+    $display("unknown_outputs %0d", $countbits({code, cal_done, master_pd, det_rst, share, strobe}, 1'bx, 1'bz));
     check("reset_known_outputs",
           !(^{code, cal_done, master_pd, det_rst, share, strobe} === 1'bx) && code === 6'b100000 &&
           cal_done === 1'b0 && master_pd === 1'b0 && det_rst === 1'b1 && strobe === 1'b0, detail);
@@ -136,10 +137,10 @@ module tb_cal_logic;
     check("load_across_reset", code === 6'd21 && cal_done === 1'b1 && master_pd === 1'b1 && strobes == 0, detail);
   endtask
 
-  task automatic load_at_step(input string name, input int step, input real high_ns);
+  task automatic load_at_step(input string name, input int step, input real high_ns, input int stored);
     string detail;
     target = 50;
-    code_in = 6'd9;
+    code_in = stored[5:0];
     start(0.0, 10000.0, 4);
     wait (strobes == step);
     #1000;
@@ -149,7 +150,7 @@ module tb_cal_logic;
     code_in = 6'd62;
     #30000;
     $sformat(detail, "code %0d cal_done %b master_pd %b strobes %0d", code, cal_done, master_pd, strobes);
-    check(name, code === 6'd9 && cal_done === 1'b1 && master_pd === 1'b1 && strobes == step, detail);
+    check(name, code === stored[5:0] && cal_done === 1'b1 && master_pd === 1'b1 && strobes == step, detail);
   endtask
 
   task automatic load_after_done();
@@ -203,9 +204,10 @@ module tb_cal_logic;
     end
 
     load_across_reset();
-    load_at_step("load_toggled_at_step_3", 3, 6000.0);
-    load_at_step("load_pulsed_one_tick", 2, 500.0);
-    load_at_step("load_released_with_pins", 4, 1000.0);
+    load_at_step("load_toggled_at_step_3", 3, 6000.0, 9);
+    load_at_step("load_pulsed_one_tick", 2, 500.0, 9);
+    load_at_step("load_released_with_pins", 4, 1000.0, 9);
+    load_at_step("load_stored_code_kept_after_release", 3, 1000.0, 20);
     load_after_done();
     gate_after_done();
 

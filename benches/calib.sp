@@ -1,0 +1,23 @@
+teatunewake calib bench: supply ramp, reset release, calibration, then listening current
+
+.include harness.inc
+.include ../cells/channel.spice
+.include ../cells/biquad.spice
+.include ../cells/cal_logic_cosim.spice
+
+.param t_release=15u tone_delay=0.3u sar_delay=7u code_in=0 code_load=0
+
+* QUIET RF SOURCE
+vrf rf_source 0 dc 0
+
+xchannel vdd 0 rf_in iref clk_slice clk_sar rst_n cal_tone code_in0 code_in1 code_in2 code_in3 code_in4
++ code_in5 code_load bit_out code0 code1 code2 code3 code4 code5 cal_done channel
+
+.control
+set num_threads=1
+save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply)
+tran 5n 140u
+wrdata calib.dat v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply)
+.endc
+
+.end

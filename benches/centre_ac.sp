@@ -1,0 +1,38 @@
+teatunewake centre bench, second run: response from the preamp input at a loaded code
+
+.include harness.inc
+.include ../cells/channel.spice
+.include ../cells/biquad.spice
+.include cal_logic_loaded.spice
+
+.param t_release=15u tone_delay=0.3u sar_delay=7u code_in=32 code_load=1
+
+* QUIET RF SOURCE
+vrf rf_source 0 dc 0
+
+* CHANNEL OPENED AT THE PREAMP INPUT
+xdetector vdd 0 rf_in envelope_p envelope_n nbias envdet
+vinject_p envelope_p preamp_in_p dc 0 ac 0.5
+vinject_n envelope_n preamp_in_n dc 0 ac -0.5
+xreceiver vdd 0 preamp_in_p preamp_in_n nbias iref clk_slice clk_sar rst_n cal_tone code_in0 code_in1
++ code_in2 code_in3 code_in4 code_in5 code_load bit_out code0 code1 code2 code3 code4 code5 cal_done receiver
+
+.control
+set num_threads=1
+op
+wrdata centre_op.dat v(xreceiver.vtn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+ac dec 200 50k 2meg
+let response = abs(v(xreceiver.bandpass_p) - v(xreceiver.bandpass_n))
+wrdata centre_ac.dat response
+
+* MID-SCALE CODE
+alterparam code_in = 32
+reset
+op
+wrdata centre_uncal_op.dat v(xreceiver.vtn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+ac dec 200 50k 2meg
+let response = abs(v(xreceiver.bandpass_p) - v(xreceiver.bandpass_n))
+wrdata centre_uncal.dat response
+.endc
+
+.end

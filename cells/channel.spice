@@ -1,0 +1,47 @@
+.subckt channel vdd vss rf_in iref clk_slice clk_sar rst_n cal_tone code_in0 code_in1 code_in2 code_in3
++ code_in4 code_in5 code_load bit_out code0 code1 code2 code3 code4 code5 cal_done
+xdetector vdd vss rf_in envelope_p envelope_n nbias envdet
+xreceiver vdd vss envelope_p envelope_n nbias iref clk_slice clk_sar rst_n cal_tone code_in0 code_in1
++ code_in2 code_in3 code_in4 code_in5 code_load bit_out code0 code1 code2 code3 code4 code5 cal_done receiver
+.ends channel
+
+* Everything behind the envelope detector, kept apart so that a testbench can drive the preamp.
+.subckt receiver vdd vss envelope_p envelope_n nbias iref clk_slice clk_sar rst_n cal_tone code_in0
++ code_in1 code_in2 code_in3 code_in4 code_in5 code_load bit_out code0 code1 code2 code3 code4 code5 cal_done
+
+* BIAS AND TUNING DAC
+xbias vdd vss iref nbias pbias vcm bias
+xdac vdd vss pbias code0 code1 code2 code3 code4 code5 vtn dac
+
+* SIGNAL PATH
+xpreamp vdd vss envelope_p envelope_n preamp_p preamp_n nbias preamp
+xfilter vdd vss preamp_p preamp_n bandpass_p bandpass_n vtn vcm biquad
+xbuf_slice slice_clock clk_slice vdd vss sg13g2_buf_2
+xslicer vdd vss slice_clock bandpass_p bandpass_n bit_out bit_out_n strongarm
+
+* TUNING MASTER
+xmaster vdd vss cal_tone vtn nbias pbias vcm master_pd det_rst share strobe cmp cal_master
+
+* WIRE LOADS
+xw1 slice_clock vss cparasitic c=20f
+xw2 vtn vss cparasitic c=100f
+xw3 nbias vss cparasitic c=50f
+xw4 pbias vss cparasitic c=30f
+xw5 vcm vss cparasitic c=50f
+xw6 preamp_p vss cparasitic c=20f
+xw7 preamp_n vss cparasitic c=20f
+xw8 bandpass_p vss cparasitic c=20f
+xw9 bandpass_n vss cparasitic c=20f
+xw10 cmp vss cparasitic c=10f
+xw11 master_pd vss cparasitic c=20f
+xw12 det_rst vss cparasitic c=20f
+xw13 share vss cparasitic c=20f
+xw14 strobe vss cparasitic c=20f
+
+* CALIBRATION LOGIC
+* Placed last, so that the mismatch drawn for every analog device comes first and does not
+* depend on how the logic is simulated.
+xlogic vdd vss clk_slice clk_sar rst_n cmp code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
++ code_load code0 code1 code2 code3 code4 code5 cal_done master_pd det_rst share strobe cal_logic_block
+
+.ends receiver
