@@ -5,7 +5,7 @@ teatunewake burst bench: calibration without RF, then an eight-cycle burst
 .include ../cells/biquad.spice
 .include ../cells/cal_logic_cosim.spice
 
-.param t_release=15u tone_delay=0.3u sar_delay=7u code_in=0 code_load=0
+.param supply_start=0 t_release=15u tone_delay=0.3u sar_delay=7u code_in=0 code_load=0
 .param prf_dbm=-42 t_burst=120u
 .param rf_peak={sqrt(8 * 50 * 10 ** ((prf_dbm - 30) / 10))}
 
@@ -19,8 +19,12 @@ xchannel vdd 0 rf_in iref clk_slice clk_sar rst_n cal_tone code_in0 code_in1 cod
 
 .control
 set num_threads=1
+
+* Gear damps the matched RF tank and reads the envelope about 20% low at 20 points a carrier
+* cycle, so this run uses trapezoidal integration with the step left to the error control.
+option method=trap
 save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(bit_out)
-tran 5n 154u
+tran 1n 154u 0 5n
 wrdata burst.dat v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(bit_out)
 .endc
 

@@ -5,7 +5,7 @@ teatunewake calib bench: supply ramp, reset release, calibration, then listening
 .include ../cells/biquad.spice
 .include ../cells/cal_logic_cosim.spice
 
-.param t_release=15u tone_delay=0.3u sar_delay=7u code_in=0 code_load=0
+.param supply_start=0 t_release=15u tone_delay=0.3u sar_delay=7u code_in=0 code_load=0
 
 * QUIET RF SOURCE
 vrf rf_source 0 dc 0

@@ -5,7 +5,7 @@ teatunewake centre bench, first run: calibration of the channel driven at the pr
 .include ../cells/biquad.spice
 .include ../cells/cal_logic_cosim.spice
 
-.param t_release=15u tone_delay=0.3u sar_delay=7u code_in=0 code_load=0
+.param supply_start=0 t_release=15u tone_delay=0.3u sar_delay=7u code_in=0 code_load=0
 
 * QUIET RF SOURCE
 vrf rf_source 0 dc 0
@@ -20,7 +20,7 @@ xreceiver vdd 0 preamp_in_p preamp_in_n nbias iref clk_slice clk_sar rst_n cal_t
 .control
 set num_threads=1
 save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xreceiver.vtn)
-tran 5n 125u
+tran 5n 118u
 wrdata centre_cal.dat v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xreceiver.vtn)
 .endc
 

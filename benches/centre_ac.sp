@@ -5,7 +5,7 @@ teatunewake centre bench, second run: response from the preamp input at a loaded
 .include ../cells/biquad.spice
 .include cal_logic_loaded.spice
 
-.param t_release=15u tone_delay=0.3u sar_delay=7u code_in=32 code_load=1
+.param supply_start={vdd} t_release=15u tone_delay=0.3u sar_delay=7u code_in=32 code_load=1
 
 * QUIET RF SOURCE
 vrf rf_source 0 dc 0

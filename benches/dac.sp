@@ -35,14 +35,31 @@ cloadn outn 0 20f
 
 .control
 set num_threads=1
+save outp outn vdd
 op
 let supply = v(vdd)
 set vsupply = "$&supply"
-
+destroy all
 setplot const
-let centre = vector(64)
-let code = 0
-while code < 64
+
+* SWEEP ORDER
+* Codes run outward from mid-scale. Each sweep spans 8% around the centre expected from the
+* neighbour just measured, and a peak on the sweep's edge is swept again over a decade.
+let order = vector(64)
+let position = 0
+while position < 64
+  let order[position] = 32 + position
+  if position > 31
+    let order[position] = 63 - position
+  end
+  let position = position + 1
+end
+let centre = vector(64) * 0
+let quality = 0
+
+let position = 0
+while position < 64
+  let code = order[position]
   let rest = code
   let level5 = floor(rest / 32)
   let rest = rest - 32 * level5
@@ -60,22 +77,81 @@ while code < 64
   alter vbit2 dc = level2 * $vsupply
   alter vbit1 dc = level1 * $vsupply
   alter vbit0 dc = level0 * $vsupply
-  ac dec 1000 80k 800k
 
-  * Parabola through the three highest points, in dB against log frequency.
-  let gain = db(v(outp) - v(outn))
-  let top = vecmax(gain)
-  let index = vector(length(gain))
-  let peak = mean(index * (gain ge top)) * length(gain)
+  let guess = 0
+  if position > 0
+    if position < 32
+      let guess = centre[code - 1] * (52 + code) / (51 + code)
+    else
+      let guess = centre[code + 1] * (52 + code) / (53 + code)
+    end
+  end
+
+  let found = 0
+  while found = 0
+    if guess > 0
+      let low = guess * 0.96
+      let high = guess * 1.04
+      ac lin 41 $&low $&high
+    else
+      ac dec 200 60k 900k
+    end
+    set sweep = $curplot
+    setplot const
+
+    let gain = db({$sweep}.outp - {$sweep}.outn)
+    let freq = real({$sweep}.frequency)
+    let top = vecmax(gain)
+    let index = vector(length(gain))
+    let peak = mean(index * (gain ge top)) * length(gain)
+    let found = 1
+    if guess > 0
+      if peak < 1
+        let found = 0
+      end
+      if peak > length(gain) - 2
+        let found = 0
+      end
+    end
+    if found = 0
+      let guess = 0
+      destroy $sweep
+    end
+  end
+
+  * Parabola through the three highest points, in dB against log frequency
   let below = gain[peak - 1]
   let at = gain[peak]
   let above = gain[peak + 1]
-  let freq = real(frequency)
-  let spacing = log10(freq[peak + 1] / freq[peak])
-  let offset = spacing * (below - above) / (2 * (below - 2 * at + above))
+  let left = log10(freq[peak] / freq[peak - 1])
+  let right = log10(freq[peak + 1] / freq[peak])
+  let offset = 0.5 * (right^2 * (at - below) - left^2 * (at - above)) / (left * (at - above) + right * (at - below))
   let centre[code] = freq[peak] * 10^offset
-  destroy
-  let code = code + 1
+
+  * Q from the -3 dB points of the wide mid-scale sweep
+  if position = 0
+    let edge = top - 3.0103
+    let lower = 0
+    let upper = 0
+    let point = 1
+    while point < length(gain)
+      if gain[point - 1] < edge
+        if gain[point] ge edge
+          let lower = freq[point - 1] + (freq[point] - freq[point - 1]) * (edge - gain[point - 1]) / (gain[point] - gain[point - 1])
+        end
+      end
+      if gain[point - 1] ge edge
+        if gain[point] < edge
+          let upper = freq[point - 1] + (freq[point] - freq[point - 1]) * (gain[point - 1] - edge) / (gain[point - 1] - gain[point])
+        end
+      end
+      let point = point + 1
+    end
+    let quality = centre[32] / (upper - lower)
+  end
+
+  destroy $sweep
+  let position = position + 1
 end
 
 * FIGURES
@@ -95,6 +171,7 @@ echo "range_low_pct = $&range_low"
 echo "range_high_pct = $&range_high"
 echo "max_step_pct = $&worst"
 echo "f0_mid_khz = $&mid"
+echo "q_mid = $&quality"
 .endc
 
 .end

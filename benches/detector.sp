@@ -6,21 +6,20 @@ iref vdd iref dc 1u
 xbias vdd 0 iref nbias pbias vcm bias
 
 * RESET LEVEL AND INPUT
-vlevel level 0 {0.4*vdd}
+vlevel level 0 {0.45*vdd}
 rlevel level vref 10k
-vsignal signal 0 {0.4*vdd+0.05}
+vsignal signal 0 {0.45*vdd+0.05}
 rsignal signal in 10k
 
 * CONTROLS
 vreset resetdrive 0 0
 rreset resetdrive rst 1k
-voff offdrive 0 0
-roff offdrive off 1k
 von ondrive 0 {vdd}
 ron ondrive offb 1k
+rpark ondrive parkb 1k
 
 * DETECTOR
-xdet vdd 0 in fb hold vref nbias rst off offb peakdet
+xdet vdd 0 in fb hold vref nbias rst offb parkb peakdet
 
 * The rhigh load draws about 30 nA from the hold node, the current that charges 1 pF along
 * the replica's steepest ramp, so the loop is measured at its tracking point.

@@ -11,7 +11,8 @@ Xbias vdd 0 iref nbias pbias vcm bias
 * 63 nW available from 50 ohm is 5.02 mV peak open circuit, keyed 2 us on and 2 us off.
 Vkey key 0 PULSE(0 1 1u 2n 2n 2u 4u)
 Brf source 0 V = 5.02m * v(key) * sin(2 * pi * 433e6 * time)
-Rsource source match1 50
+Vrfac source source_ac DC 0 AC 0
+Rsource source_ac match1 50
 
 * L-MATCH
 * Series coil of 368 nH (1 kohm at 433 MHz) with its Q of 20. The shunt capacitor tops up
@@ -52,9 +53,20 @@ let preamp_hp_khz = highpass / 1e3
 let preamp_lp_mhz = lowpass / 1e6
 print preamp_hp_khz preamp_lp_mhz
 
+* MATCH TUNING
+alter @vinjectp[acmag] = 0
+alter @vinjectn[acmag] = 0
+alter @vrfac[acmag] = 1
+ac lin 141 380meg 520meg
+let tank = abs(v(xdet.gate))
+meas ac tank_peak_hz max_at tank
+let match_peak_mhz = tank_peak_hz / 1e6
+print match_peak_mhz
+
 * BURSTS
-* Gear damps the 433 MHz tank by about 13% at 20 points a carrier cycle, so the RF run
-* uses trapezoidal integration, which stays within 1% of a run at 90 points a cycle.
+* Gear damps the 433 MHz tank by about 13% at 20 points a carrier cycle, so the RF run uses
+* trapezoidal integration, which keeps the gate swing within 1% and the envelope within 3%
+* of a run at 90 points a cycle.
 option method=trap
 save v(det_p) v(det_n) v(out_p) v(out_n) v(xdet.gate) i(vdetsupply) i(vpresupply)
 tran 0.1155n 8u 0 0.1155n

@@ -1,8 +1,8 @@
 * Pins, sources and loads of the channel, shared by the whole-channel testbenches. A deck sets
-* t_release, tone_delay, sar_delay, code_in and code_load, and drives rf_source itself.
+* supply_start, t_release, tone_delay, sar_delay, code_in and code_load, and drives rf_source itself.
 
 * SUPPLY RAMP AND REFERENCE
-vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vsupply vdd 0 pwl(0 {supply_start} 10u {vdd})
 iref vdd iref dc 1u
 
 * CLOCKS AND RESET
@@ -21,12 +21,12 @@ cpad_tone cal_tone 0 150f
 * STORED CODE PINS
 vload load_source 0 dc {code_load * vdd}
 rload load_source code_load 1k
-vin0 in0_source 0 dc {mod(code_in, 2) * vdd}
-vin1 in1_source 0 dc {mod(floor(code_in / 2), 2) * vdd}
-vin2 in2_source 0 dc {mod(floor(code_in / 4), 2) * vdd}
-vin3 in3_source 0 dc {mod(floor(code_in / 8), 2) * vdd}
-vin4 in4_source 0 dc {mod(floor(code_in / 16), 2) * vdd}
-vin5 in5_source 0 dc {mod(floor(code_in / 32), 2) * vdd}
+vin0 in0_source 0 dc {(code_in - 2 * floor(code_in / 2)) * vdd}
+vin1 in1_source 0 dc {(floor(code_in / 2) - 2 * floor(code_in / 4)) * vdd}
+vin2 in2_source 0 dc {(floor(code_in / 4) - 2 * floor(code_in / 8)) * vdd}
+vin3 in3_source 0 dc {(floor(code_in / 8) - 2 * floor(code_in / 16)) * vdd}
+vin4 in4_source 0 dc {(floor(code_in / 16) - 2 * floor(code_in / 32)) * vdd}
+vin5 in5_source 0 dc {(floor(code_in / 32) - 2 * floor(code_in / 64)) * vdd}
 rin0 in0_source code_in0 1k
 rin1 in1_source code_in1 1k
 rin2 in2_source code_in2 1k
@@ -40,7 +40,7 @@ rin5 in5_source code_in5 1k
 rsource rf_source match_in 50
 lmatch match_in match_mid 368n
 rcoil match_mid rf_in 50
-cshunt rf_in 0 160f
+cshunt rf_in 0 157f
 cpad_rf rf_in 0 150f
 
 * OUTPUT LOADS

@@ -1,13 +1,17 @@
 .subckt bias vdd vss iref nbias pbias vcm
 
 * REFERENCE DIODE
-* The diode closes through rfilt, which carries no DC current, so nbias sits at the
-* iref voltage while iref noise and bench glitches are filtered before the mirrors.
-xmref iref nbias vss vss sg13_lv_nmos w=2u l=2u as=1.0p ad=1.0p ps=5u pd=5u  ; interface reference, 1 uA
-xrfilt iref nbias vss rhigh w=0.5u l=34u  ; about 100 kohm, no DC drop
+* The diode closes through rfilt, which carries no DC current, so nbias sits at the diode
+* drain voltage while iref noise and bench glitches are filtered before the mirrors.
+xmrc iref iref nref vss sg13_lv_nmos w=4u l=1u as=2p ad=2p ps=9u pd=9u  ; level for the pbias cascode
+xmref nref nbias vss vss sg13_lv_nmos w=2u l=2u as=1.0p ad=1.0p ps=5u pd=5u  ; interface reference, 1 uA
+xrfilt nref nbias vss rhigh w=0.5u l=34u  ; about 100 kohm, no DC drop
 
 * PMOS REFERENCE
-xmnp pbias nbias vss vss sg13_lv_nmos w=2u l=2u as=1.0p ad=1.0p ps=5u pd=5u  ; 1:1 copy of iref
+* The cascode holds the copy at the reference drain voltage, because at 0.3 V against 0.75 V
+* the plain copy ran 24% high.
+xmnp pcas nbias vss vss sg13_lv_nmos w=2u l=2u as=1.0p ad=1.0p ps=5u pd=5u  ; 1:1 copy of iref
+xmnc pbias iref pcas vss sg13_lv_nmos w=4u l=1u as=2p ad=2p ps=9u pd=9u  ; matches xmrc
 xmpd pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u as=2.0p ad=2.0p ps=9u pd=9u  ; interface diode, 1 uA
 
 * COMMON-MODE DIVIDER

@@ -16,7 +16,10 @@ xdac vdd vss pbias code0 code1 code2 code3 code4 code5 vtn dac
 * SIGNAL PATH
 xpreamp vdd vss envelope_p envelope_n preamp_p preamp_n nbias preamp
 xfilter vdd vss preamp_p preamp_n bandpass_p bandpass_n vtn vcm biquad
-xbuf_slice slice_clock clk_slice vdd vss sg13g2_buf_2
+* The slicer is clocked only once cal_done is high. Its bits mean nothing while the filter is
+* being tuned, and a StrongARM firing at 2 MHz through the calibration would cost current and
+* more than half of a calibration run's simulation time.
+xgate_slice slice_clock clk_slice cal_done vdd vss sg13g2_and2_2
 xslicer vdd vss slice_clock bandpass_p bandpass_n bit_out bit_out_n strongarm
 
 * TUNING MASTER

@@ -19,11 +19,14 @@ XCfiltn outn vss cap_cmim w=14u l=14u                  $ 0.3 pF, pole near 1 MHz
 XCfiltp outp vss cap_cmim w=14u l=14u
 
 * GATE BIAS REPLICA
-* The replica drops twice the load voltage, so the detector drains sit 200 mV above the gates.
-XRbias1 vdd biasmid vss rhigh w=0.5u l=123.5u          $ two load units in series
-XRbias2 biasmid bias vss rhigh w=0.5u l=123.5u
-XMbias bias bias replica vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ copy of the detector device
-XMreplica replica nbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.5 uA
+* Four load units at half the branch current drop twice the load voltage, so the detector
+* drains sit 200 mV above the gates at every resistor corner.
+XRbias1 vdd bias1 vss rhigh w=0.5u l=123.5u            $ four load units in series
+XRbias2 bias1 bias2 vss rhigh w=0.5u l=123.5u
+XRbias3 bias2 bias3 vss rhigh w=0.5u l=123.5u
+XRbias4 bias3 bias vss rhigh w=0.5u l=123.5u
+XMbias bias bias replica vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ half the detector device, same current density
+XMreplica replica nbias vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.25 uA
 XCbias bias vss cap_cmim w=18.2u l=18.2u               $ 0.5 pF
 
 * WIRE LOADS

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan, and each fault below was shown with a concrete failing case. A second reading of the plan
+against the specification added the cases C1 to C3. The table keeps the failing case, its
+severity, the fix and the test or run that covers it. Where that run is not built or not run
+yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Unbiased follower detectors hold a log-average over their window, not the peak, so the
+       lock moved from -8% to +9% with the tone's phase. RC shaping made the two compared
+       waveforms differ in crest factor.
+     - serious
+     - No shaping. The replica is driven by the limited square. Closed-loop detectors hold
+       true peaks of plateaus and cusps and track at least one tone period.
+     - master bench, tone delayed in eight 0.5 us steps (``lock_spread_pct``)
+   * - R2
+     - The replica's DC gain is about 100, and a one-stage limiter fed it enough DC to rail its
+       outputs, so the code ran to 111111.
+     - serious
+     - Two-stage limiter whose second stage switches fully. Offsets budgeted at times 100.
+     - master bench at slow_cold and fast_hot, printing ``replica_dc_mv``
+   * - R3
+     - Follower gain near 0.46 made 1.5 mV of comparator offset 3.3% of gm/C, and the budget
+       missed several terms.
+     - serious
+     - Closed-loop unity-gain detectors, about 100 mV a side, 50 um2 or more per matched
+       device, a 3-sigma budget.
+     - 40-sample master run at a fixed code (not run yet, see below), then the 40-sample
+       ``centre_error_mismatch`` row
+   * - R4
+     - One burst corner took 20 to 80 minutes with the logic as kit-cell transistors.
+     - serious
+     - Separate calib and burst benches, the -50 dBm case on the model, the logic under
+       d_cosim.
+     - bench times and the whole ``signoff run`` wall time recorded in the README
+   * - R5
+     - The gm range at code 63 fell short of +35% because gm/I drops with the inversion
+       coefficient.
+     - moderate
+     - A base of 52 units and an inversion coefficient under 0.02 at code 63 at slow_cold.
+     - dac bench at every corner (``range_low_pct``, ``range_high_pct``, ``max_step_pct``)
+   * - R6
+     - A strobe at tick 19 let a fast or edge-aligned clk_sar restart a step before its
+       decision.
+     - moderate
+     - Strobe at tick 17, decide at tick 18, accept the next edge from tick 18.
+     - Icarus cases ``sar_phase_*``, ``sar_edge_aligned``, ``sar_fast_1pct_*``,
+       ``sar_slow_1pct_*``
+   * - R7
+     - code_load during a search made all six decisions agree and left a railed code.
+     - moderate
+     - code_load at any step loads code_in, ends the search, raises cal_done and powers the
+       master down.
+     - Icarus cases ``load_across_reset``, ``load_toggled_at_step_3``,
+       ``load_pulsed_one_tick``, ``load_after_done``
+   * - R8
+     - About 25 flops at 2 MHz draw about 1.7 uA after calibration.
+     - moderate
+     - The logic's clock is gated after cal_done with the kit's clock-gate cell.
+     - Icarus case ``gate_after_done``, and ``listen_ua`` in the calib bench
+   * - C1
+     - A StrongARM with two input pairs adds currents, not voltages. When the tone phase
+       splits the replica's peaks (one at the common mode, one 200 mV above), the sums agree
+       but the comparison is off by about 25% of gm/C.
+     - serious
+     - After tracking, the detectors are turned off and each pair's two hold capacitors are
+       shorted together. One single-pair StrongARM compares the two averages.
+     - master bench over eight tone delays (``lock_spread_pct``)
+   * - C2
+     - A restored code pulsed in on code_load during a search was lost when code_load fell, and
+       the DAC went back to the unfinished trial code with cal_done high.
+     - moderate
+     - Already in the logic: code_in is sampled with code_load into the code register, which
+       keeps it until reset, and the gated clock is reopened for the load.
+     - Icarus cases ``load_stored_code_kept_after_release``, ``load_released_with_pins``,
+       ``load_pulsed_one_tick``
+   * - C3
+     - The CMFB row was measured only in the biquad's loading. The replica puts five cells on
+       C_r, with about ten times the common-mode gain-bandwidth.
+     - serious
+     - The ota bench measures the CMFB loop in both loadings, with every replica loop broken
+       together, and reports the lower margin.
+     - ota bench (``cm_phase_margin_deg``, with ``cm_pm_biquad_deg`` and
+       ``cm_pm_replica_deg``)

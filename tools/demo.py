@@ -1,0 +1,69 @@
+"""Summarise the channel's typical-corner centre and burst runs and plot their main curves."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from tools import burst_post, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CENTRE = ROOT / "build/signoff/teatunewake.sim.centre/spec/centre/tt"
+BURST = ROOT / "build/signoff/teatunewake.sim.burst/spec/burst/tt"
+PLOTS = ROOT / "doc/plots"
+SUPPLY = 1.2
+
+
+def main():
+    PLOTS.mkdir(parents=True, exist_ok=True)
+
+    # FILTER RESPONSE
+    calibrated = measure.read_table(CENTRE / "centre_ac.dat", 2)
+    midscale = measure.read_table(CENTRE / "centre_uncal.dat", 2)
+    centre = measure.centre_frequency(calibrated[:, 0], calibrated[:, 1])
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for table, label in ((midscale, "code 32"), (calibrated, "calibrated code")):
+        axis.semilogx(table[:, 0] / 1e3, 20 * measure.np.log10(table[:, 1]), label=label)
+    axis.axvline(250, color="grey", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("preamp input to biquad output (dB)")
+    axis.set_title(f"Band-pass response, schematic, tt (f0 {centre / 1e3:.1f} kHz)", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "biquad_response.png")
+
+    # BURST
+    time, (reset, done, *bits, bit_out) = measure.wrdata_columns(measure.read_table(BURST / "burst.dat", 18), 9)
+    start = burst_post.burst_start(ROOT)
+    code = measure.code_from_bits([bit[-1] for bit in bits], SUPPLY)
+    cal_time = measure.calibration_time(time, reset, done, SUPPLY)
+    counts = measure.edges_per_cycle(measure.rising_edges(time, bit_out, SUPPLY / 2), start, burst_post.PERIOD_S, 8)
+    window = (time > start - 4e-6) & (time < start + 36e-6)
+    figure, axis = plt.subplots(figsize=(5, 2.6), dpi=100)
+    axis.plot((time[window] - start) * 1e6, bit_out[window], linewidth=0.8)
+    for cycle in range(9):
+        axis.axvline(4 * cycle, color="grey", linewidth=0.5, linestyle=":")
+    axis.set_xlabel("time from burst start (us)")
+    axis.set_ylabel("bit_out (V)")
+    axis.set_title("Slicer output over a -42 dBm burst, schematic, tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "slicer_burst.png")
+
+    print(f"code = {code}")
+    print(f"cal_done after reset release = {cal_time * 1e6:.2f} us")
+    print("rising edges in cycles 1 to 8: " + " ".join(map(str, counts)))
+    print(f"centre after calibration = {centre / 1e3:.2f} kHz")
+    print(f"plots written to {PLOTS.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
