@@ -17,6 +17,11 @@ vinject_n envelope_n preamp_in_n dc 0 ac -0.5
 xreceiver vdd 0 preamp_in_p preamp_in_n nbias iref clk_slice clk_sar rst_n cal_tone code_in0 code_in1
 + code_in2 code_in3 code_in4 code_in5 code_load bit_out code0 code1 code2 code3 code4 code5 cal_done receiver
 
+* The master's hold nodes float behind open switches while it is powered down, and the
+* operating point failed at slow_cold without a path to ground. 1 Tohm at every node is six
+* decades above the reactance of 1 pF at 250 kHz.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op

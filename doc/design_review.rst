@@ -23,21 +23,24 @@ yet, the row says so.
      - serious
      - No shaping. The replica is driven by the limited square. Closed-loop detectors hold
        true peaks of plateaus and cusps and track at least one tone period.
-     - master bench, tone delayed in eight 0.5 us steps (``lock_spread_pct``)
+     - master bench, tone delayed in eight 0.5 us steps (``lock_spread_pct``). At tt it reads
+       2.57% against 1%, after eight recorded attempts, so the case is still open and listed
+       as pending.
    * - R2
      - The replica's DC gain is about 100, and a one-stage limiter fed it enough DC to rail its
        outputs, so the code ran to 111111.
      - serious
      - Two-stage limiter whose second stage switches fully. Offsets budgeted at times 100.
-     - master bench at slow_cold and fast_hot, printing ``replica_dc_mv``
+     - master bench at every corner, printing ``replica_dc_mv`` (4.9 mV at tt, 8.2 mV at
+       slow_cold, 2.4 mV at fast_hot). The passive crossings are not run yet.
    * - R3
      - Follower gain near 0.46 made 1.5 mV of comparator offset 3.3% of gm/C, and the budget
        missed several terms.
      - serious
      - Closed-loop unity-gain detectors, about 100 mV a side, 50 um2 or more per matched
        device, a 3-sigma budget.
-     - 40-sample master run at a fixed code (not run yet, see below), then the 40-sample
-       ``centre_error_mismatch`` row
+     - 40-sample master run at a fixed code, not built yet (pending), then the 40-sample
+       ``centre_error_mismatch`` row of the centre bench, which CI runs
    * - R4
      - One burst corner took 20 to 80 minutes with the logic as kit-cell transistors.
      - serious
@@ -76,7 +79,8 @@ yet, the row says so.
      - serious
      - After tracking, the detectors are turned off and each pair's two hold capacitors are
        shorted together. One single-pair StrongARM compares the two averages.
-     - master bench over eight tone delays (``lock_spread_pct``)
+     - master bench over eight tone delays (``lock_spread_pct``). The centre bench at the
+       worst tone phase is not run yet (pending).
    * - C2
      - A restored code pulsed in on code_load during a search was lost when code_load fell, and
        the DAC went back to the unfinished trial code with cal_done high.
@@ -92,4 +96,5 @@ yet, the row says so.
      - The ota bench measures the CMFB loop in both loadings, with every replica loop broken
        together, and reports the lower margin.
      - ota bench (``cm_phase_margin_deg``, with ``cm_pm_biquad_deg`` and
-       ``cm_pm_replica_deg``)
+       ``cm_pm_replica_deg``). The replica loading is the lower at every corner: 58.1 degrees
+       at tt, 61.6 at slow_cold, 55.6 at fast_hot, against 78.9, 80.6 and 77.3 in the biquad.

@@ -1,5 +1,6 @@
 """Summarise the channel's typical-corner centre and burst runs and plot their main curves."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -17,12 +18,16 @@ PLOTS = ROOT / "doc/plots"
 SUPPLY = 1.2
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--centre", type=Path, default=CENTRE, help="run folder of the centre bench at tt")
+    parser.add_argument("--burst", type=Path, default=BURST, help="run folder of the burst bench at tt")
+    args = parser.parse_args(argv)
     PLOTS.mkdir(parents=True, exist_ok=True)
 
     # FILTER RESPONSE
-    calibrated = measure.read_table(CENTRE / "centre_ac.dat", 2)
-    midscale = measure.read_table(CENTRE / "centre_uncal.dat", 2)
+    calibrated = measure.read_table(args.centre / "centre_ac.dat", 2)
+    midscale = measure.read_table(args.centre / "centre_uncal.dat", 2)
     centre = measure.centre_frequency(calibrated[:, 0], calibrated[:, 1])
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for table, label in ((midscale, "code 32"), (calibrated, "calibrated code")):
@@ -37,7 +42,7 @@ def main():
     figure.savefig(PLOTS / "biquad_response.png")
 
     # BURST
-    time, (reset, done, *bits, bit_out) = measure.wrdata_columns(measure.read_table(BURST / "burst.dat", 18), 9)
+    time, (reset, done, *bits, bit_out) = measure.wrdata_columns(measure.read_table(args.burst / "burst.dat", 18), 9)
     start = burst_post.burst_start(ROOT)
     code = measure.code_from_bits([bit[-1] for bit in bits], SUPPLY)
     cal_time = measure.calibration_time(time, reset, done, SUPPLY)
