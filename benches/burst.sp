@@ -6,7 +6,7 @@ teatunewake burst bench: calibration without RF, then an eight-cycle burst
 .include ../cells/cal_logic_cosim.spice
 
 .param supply_start=0 t_release=15u tone_delay=0.3u sar_delay=7u code_in=0 code_load=0
-.param prf_dbm=-42 t_burst=100u
+.param prf_dbm=-42 t_burst=92u
 .param rf_peak={sqrt(8 * 50 * 10 ** ((prf_dbm - 30) / 10))}
 
 * KEYED RF SOURCE
@@ -24,7 +24,7 @@ set num_threads=1
 * cycle, so this run uses trapezoidal integration with the step left to the error control.
 option method=trap
 save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(bit_out)
-tran 1n 134u 0 5n
+tran 1n 126u 0 5n
 wrdata burst.dat v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(bit_out)
 .endc
 

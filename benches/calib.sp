@@ -16,7 +16,7 @@ xchannel vdd 0 rf_in iref clk_slice clk_sar rst_n cal_tone code_in0 code_in1 cod
 .control
 set num_threads=1
 save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply)
-tran 5n 140u
+tran 5n 115u
 wrdata calib.dat v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply)
 .endc
 

@@ -85,8 +85,8 @@ Measured on one core at tt, schematic, each bench alone (`time signoff sim ...`)
 | frontend | AC and 8 us of RF transient | 25 s |
 | dac | biquad centre at 64 codes | 50 s |
 | master | nine steps at two codes and the slave's AC | 3.4 min |
-| centre | 118 us calibration, then two AC runs | 10.6 min (plan: 2 min) |
-| calib | 140 us from supply ramp to listening | 12.6 min (plan: 3 min) |
+| centre | 95 us calibration, then two AC runs | 10.6 min with 118 us (plan: 2 min) |
+| calib | 115 us from supply ramp to listening | 12.6 min with 140 us (plan: 3 min) |
 | burst | calibration, then eight cycles of RF | over 30 min (plan: 20 min) |
 
 The three whole-channel benches miss the plan's budgets and stand in `signoff/pending`. Most
