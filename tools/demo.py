@@ -24,10 +24,19 @@ def main(argv=None):
     parser.add_argument("--burst", type=Path, default=BURST, help="run folder of the burst bench at tt")
     args = parser.parse_args(argv)
     PLOTS.mkdir(parents=True, exist_ok=True)
+    centre = plot_filter(args.centre)
+    code, cal_time, counts = plot_burst(args.burst)
+    print(f"code = {code}")
+    print(f"cal_done after reset release = {cal_time * 1e6:.2f} us")
+    print("rising edges in cycles 1 to 8: " + " ".join(map(str, counts)))
+    print(f"centre after calibration = {centre / 1e3:.2f} kHz")
+    print(f"plots written to {PLOTS.relative_to(ROOT)}")
+    return 0
 
-    # FILTER RESPONSE
-    calibrated = measure.read_table(args.centre / "centre_ac.dat", 2)
-    midscale = measure.read_table(args.centre / "centre_uncal.dat", 2)
+
+def plot_filter(folder):
+    calibrated = measure.read_table(folder / "centre_ac.dat", 2)
+    midscale = measure.read_table(folder / "centre_uncal.dat", 2)
     centre = measure.centre_frequency(calibrated[:, 0], calibrated[:, 1])
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for table, label in ((midscale, "code 32"), (calibrated, "calibrated code")):
@@ -40,9 +49,11 @@ def main(argv=None):
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(PLOTS / "biquad_response.png")
+    return centre
 
-    # BURST
-    time, (reset, done, *bits, bit_out) = measure.wrdata_columns(measure.read_table(args.burst / "burst.dat", 18), 9)
+
+def plot_burst(folder):
+    time, (reset, done, *bits, bit_out) = measure.wrdata_columns(measure.read_table(folder / "burst.dat", 18), 9)
     start = burst_post.burst_start(ROOT)
     code = measure.code_from_bits([bit[-1] for bit in bits], SUPPLY)
     cal_time = measure.calibration_time(time, reset, done, SUPPLY)
@@ -57,13 +68,7 @@ def main(argv=None):
     axis.set_title("Slicer output over a -42 dBm burst, schematic, tt", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOTS / "slicer_burst.png")
-
-    print(f"code = {code}")
-    print(f"cal_done after reset release = {cal_time * 1e6:.2f} us")
-    print("rising edges in cycles 1 to 8: " + " ".join(map(str, counts)))
-    print(f"centre after calibration = {centre / 1e3:.2f} kHz")
-    print(f"plots written to {PLOTS.relative_to(ROOT)}")
-    return 0
+    return code, cal_time, counts
 
 
 if __name__ == "__main__":

@@ -29,12 +29,13 @@ so there is no model figure. Each figure names the bench that made it; the runs 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Centre error after calibration, % (centre) | at most 5 | 1.81 | **18.2** | **12.4** |
+| Centre error over 40 mismatch samples at tt, worst, % (centre) | at most 8 | **28.8** | | |
 | Uncalibrated centre error at code 32, % (centre) | printed | 0.64 | 2.17 | 2.34 |
 | Calibrated code (centre) | unrailed | 31 | 15 | 45 |
 | Rejection at 125 kHz, dB (centre) | at least 12 | 16.2 | 13.0 | 18.7 |
 | Rejection at 500 kHz, dB (centre) | at least 12 | 17.4 | 20.4 | 14.9 |
 | cal_done after reset release, us (calib) | at most 100 | 72.0 | 72.0 | 72.0 |
-| Listening current, uA (calib) | at most 25 at tt | 13.1 | 10.6 | 16.6 |
+| Listening current, uA (calib) | at most 25 at tt | 13.1 | 10.7 | 16.6 |
 | DAC range down from code 32, % (dac) | at least 35 | 37.8 | 37.8 | 37.4 |
 | DAC range up from code 32, % (dac) | at least 35 | 36.4 | 36.2 | 36.0 |
 | Largest step between codes, % (dac) | at most 2 | 1.91 | 1.91 | 1.87 |
@@ -45,11 +46,15 @@ so there is no model figure. Each figure names the bench that made it; the runs 
 | Replica output DC, mV (master) | within 100 | 4.9 | 8.2 | 2.4 |
 | Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | 0 and 0 | | |
 
-Bold figures miss their limit. The centre figures at tt were taken before the StrongARM's
-latch was buffered; the CI run prints the current ones. The slow_cold and fast_hot master
-figures were taken with the earlier StrongARM, whose change moved none of the tt figures by
-more than 0.01. The mismatch row of the centre bench (40 samples, at most 8%) runs in CI only.
-The burst bench (cycles 5 to 8 with one rising slicer edge, and function_ok) runs in CI.
+Bold figures miss their limit. The centre, calib, dac, ota, detector and logic figures are
+from the CI run of `signoff run signoff/teatunewake.toml`; the master figures are from
+`signoff sim ... master` at each corner (tt with the current cells, slow_cold and fast_hot
+with the StrongARM before its latch was buffered, which moved no tt figure by more than 0.01).
+The listening current row holds at tt only. In the 40 mismatch samples of the centre bench
+the calibrated error reaches 28.8% against 8%, so that row is not met.
+
+The burst bench (supply ramp, calibration, then eight subcarrier cycles at -42 dBm) runs
+in CI at every corner, and the CI run prints its cycles_ok and function_ok.
 
 Rows not met, and rows whose bench is not built yet, stand in `signoff/pending` with their
 figures and reasons. CI prints that list.
@@ -93,7 +98,9 @@ The three whole-channel benches miss the plan's budgets and stand in `signoff/pe
 of a calibration's time goes to the clock edges that every kit buffer and the master see;
 the logic under d_cosim costs little (see `doc/design_notes.md`).
 
-The wall time of a whole `signoff run` is recorded here from the CI run once it has finished.
+A whole `signoff run` on 8 cores (the CI run on a clean clone) took more than 73 minutes, most of it
+the 40 mismatch samples of the centre bench (about 7.5 min each, eight at a time) and then the
+three burst runs.
 
 ## Documents
 

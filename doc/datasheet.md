@@ -50,12 +50,13 @@ bench, every corner).
 | Figure (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Centre error after calibration, % (centre) | at most 5 | 1.81 | **18.2** | **12.4** |
+| Centre error over 40 mismatch samples at tt, worst, % (centre) | at most 8 | **28.8** | | |
 | Uncalibrated centre error at code 32, % (centre) | printed | 0.64 | 2.17 | 2.34 |
 | Calibrated code (centre) | unrailed | 31 | 15 | 45 |
 | Rejection at 125 kHz, dB (centre) | at least 12 | 16.2 | 13.0 | 18.7 |
 | Rejection at 500 kHz, dB (centre) | at least 12 | 17.4 | 20.4 | 14.9 |
 | cal_done after reset release, us (calib) | at most 100 | 72.0 | 72.0 | 72.0 |
-| Listening current, uA (calib) | at most 25 at tt | 13.1 | 10.6 | 16.6 |
+| Listening current, uA (calib) | at most 25 at tt | 13.1 | 10.7 | 16.6 |
 | DAC range down from code 32, % (dac) | at least 35 | 37.8 | 37.8 | 37.4 |
 | DAC range up from code 32, % (dac) | at least 35 | 36.4 | 36.2 | 36.0 |
 | Largest step between codes, % (dac) | at most 2 | 1.91 | 1.91 | 1.87 |
@@ -66,11 +67,8 @@ bench, every corner).
 | Replica output DC, mV (master) | within 100 | 4.9 | 8.2 | 2.4 |
 | Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | 0 and 0 | | |
 
-Bold figures miss their limit. The centre figures at tt were taken before the StrongARM's
-latch was buffered; the CI run prints the current ones. The slow_cold and fast_hot master
-figures were taken with the earlier StrongARM, whose change moved none of the tt figures by
-more than 0.01. The mismatch row of the centre bench (40 samples, at most 8%) runs in CI only.
-The burst bench (cycles 5 to 8 with one rising slicer edge, and function_ok) runs in CI.
+Bold figures miss their limit. The runs behind each figure, and the times they took, are in
+the README. Every figure is from the schematic.
 
 ## Plots
 

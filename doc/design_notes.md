@@ -149,3 +149,16 @@ attempts followed, each run on the master bench at tt with `--samples 0`:
   the slope per code are then halved, and the replica also reads 2 to 2.4 mV below the square
   for a reason not found yet. A limiter swing that holds over the corners, with the divider
   retuned, is the next step.
+
+### The search in the channel
+
+- **The channel's search drifts from "too high" to "too low" over its six decisions.** In the
+  centre bench (CI run, schematic) the calibrated codes fall on 31, 23, 15 and 7 (binary
+  011111, 010111, 001111, 000111) at tt, at slow_cold and in the mismatch samples: one to four
+  early decisions clear their bit, and every later one keeps it. The master bench, which lets
+  the master settle for 20 us before its first read step, locks within 1.5% at slow_cold,
+  while the channel at slow_cold ends at code 15 (18.2% low). The likely cause, not confirmed
+  on waveforms yet, is a master node still settling when the first decisions are taken,
+  about 27 us after the supply ramp: the limiter's tone-mean low-pass (5 Mohm with 2 pF, 10 us)
+  is the slowest candidate. This is open and stands behind the centre_error and
+  centre_error_mismatch entries in the pending list.
