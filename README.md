@@ -53,8 +53,9 @@ with the StrongARM before its latch was buffered, which moved no tt figure by mo
 The listening current row holds at tt only. In the 40 mismatch samples of the centre bench
 the calibrated error reaches 28.8% against 8%, so that row is not met.
 
-The burst bench (supply ramp, calibration, then eight subcarrier cycles at -42 dBm) runs
-in CI at every corner, and the CI run prints its cycles_ok and function_ok.
+The burst bench (supply ramp, calibration, then eight subcarrier cycles at -42 dBm) gave one
+rising slicer edge in each of the eight cycles at tt (code 31) and at slow_cold (code 15), so
+cycles_ok is 4 and function_ok is 1 there, which meets function_typical (CI run, schematic).
 
 Rows not met, and rows whose bench is not built yet, stand in `signoff/pending` with their
 figures and reasons. CI prints that list.
@@ -92,7 +93,7 @@ Measured on one core at tt, schematic, each bench alone (`time signoff sim ...`)
 | master | nine steps at two codes and the slave's AC | 3.4 min |
 | centre | 95 us calibration, then two AC runs | 10.6 min with 118 us (plan: 2 min) |
 | calib | 115 us from supply ramp to listening | 12.6 min with 140 us (plan: 3 min) |
-| burst | calibration, then eight cycles of RF | over 30 min (plan: 20 min) |
+| burst | calibration, then eight cycles of RF | about 55 min in CI, eight runs sharing 8 cores (plan: 20 min) |
 
 The three whole-channel benches miss the plan's budgets and stand in `signoff/pending`. Most
 of a calibration's time goes to the clock edges that every kit buffer and the master see;

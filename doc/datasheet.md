@@ -73,3 +73,5 @@ the README. Every figure is from the schematic.
 ## Plots
 
 ![Band-pass response at tt](plots/biquad_response.png)
+
+![Slicer output over a -42 dBm burst at tt](plots/slicer_burst.png)
