@@ -162,3 +162,12 @@ attempts followed, each run on the master bench at tt with `--samples 0`:
   about 27 us after the supply ramp: the limiter's tone-mean low-pass (5 Mohm with 2 pF, 10 us)
   is the slowest candidate. This is open and stands behind the centre_error and
   centre_error_mismatch entries in the pending list.
+
+### Slicer without RF
+
+- **bit_out toggles at a 4 us period before the burst starts** (burst bench, CI run, tt and
+  slow_cold). The slicer is clocked from cal_done, 5 us before the burst, and rises once in
+  that window. Two sources are possible and neither is confirmed: the 250 kHz cal_tone, which
+  keeps running after cal_done, reaching the slave through a shared line, or the StrongARM's
+  kickback (spikes of about 4 mV on the biquad outputs at each clock) exciting the biquad,
+  whose Q is 4.3. This is open and listed as pending.
