@@ -99,7 +99,7 @@ The three whole-channel benches miss the plan's budgets and stand in `signoff/pe
 of a calibration's time goes to the clock edges that every kit buffer and the master see;
 the logic under d_cosim costs little (see `doc/design_notes.md`).
 
-A whole `signoff run` on 8 cores (the CI run on a clean clone) took more than 73 minutes, most of it
+A whole `signoff run` on 8 cores (the CI run on a clean clone) took 96 minutes, most of it
 the 40 mismatch samples of the centre bench (about 7.5 min each, eight at a time) and then the
 three burst runs.
 
