@@ -54,8 +54,10 @@ The listening current row holds at tt only. In the 40 mismatch samples of the ce
 the calibrated error reaches 28.8% against 8%, so that row is not met.
 
 The burst bench (supply ramp, calibration, then eight subcarrier cycles at -42 dBm) gave one
-rising slicer edge in each of the eight cycles at tt (code 31) and at slow_cold (code 15), so
-cycles_ok is 4 and function_ok is 1 there, which meets function_typical (CI run, schematic).
+rising slicer edge in each of the eight cycles at tt (code 31), slow_cold (code 15) and
+fast_hot (code 45), so cycles_ok is 4 and function_ok is 1 at every corner, which meets
+function_typical and function (CI run, schematic). The run ended SIGNOFF OPEN, with every
+miss on the pending list.
 
 Rows not met, and rows whose bench is not built yet, stand in `signoff/pending` with their
 figures and reasons. CI prints that list.
