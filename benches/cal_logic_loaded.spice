@@ -4,6 +4,7 @@
 * draws the same values as in the calibrating run.
 .subckt cal_logic_block vdd vss clk_slice clk_sar rst_n cmp code_in0 code_in1 code_in2 code_in3
 + code_in4 code_in5 code_load code0 code1 code2 code3 code4 code5 cal_done master_pd det_rst share strobe
++ zero store
 
 * CODE PATH
 xbuf_code0 code0 code_in0 vdd vss sg13g2_buf_1
@@ -19,5 +20,7 @@ xtie_pd master_pd vdd vss sg13g2_tiehi
 xtie_rst det_rst vdd vss sg13g2_tiehi
 xtie_share share vdd vss sg13g2_tielo
 xtie_strobe strobe vdd vss sg13g2_tielo
+xtie_zero zero vdd vss sg13g2_tielo
+xtie_store store vdd vss sg13g2_tielo
 
 .ends cal_logic_block

@@ -3,6 +3,7 @@
 * out of it is a kit buffer.
 .subckt cal_logic_block vdd vss clk_slice clk_sar rst_n cmp code_in0 code_in1 code_in2 code_in3
 + code_in4 code_in5 code_load code0 code1 code2 code3 code4 code5 cal_done master_pd det_rst share strobe
++ zero store
 
 * INPUT BUFFERS
 xbuf_clock logic_clock clk_slice vdd vss sg13g2_buf_1
@@ -21,10 +22,10 @@ xbuf_load logic_load code_load vdd vss sg13g2_buf_1
 aenter [logic_clock logic_sar logic_reset logic_cmp logic_in0 logic_in1 logic_in2 logic_in3 logic_in4
 + logic_in5 logic_load] [d_clock d_sar d_reset d_cmp d_in0 d_in1 d_in2 d_in3 d_in4 d_in5 d_load] logic_enter
 acore [d_clock d_sar d_reset d_cmp d_in0 d_in1 d_in2 d_in3 d_in4 d_in5 d_load]
-+ [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_pd d_rst d_share d_strobe] logic_core
-aleave [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_pd d_rst d_share d_strobe]
++ [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_pd d_rst d_share d_strobe d_zero d_store] logic_core
+aleave [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_pd d_rst d_share d_strobe d_zero d_store]
 + [core_code0 core_code1 core_code2 core_code3 core_code4 core_code5 core_done core_pd core_rst core_share
-+ core_strobe] logic_leave
++ core_strobe core_zero core_store] logic_leave
 .model logic_enter adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_logic_cosim.vvp"] delay=10p
 .model logic_leave dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
@@ -41,5 +42,7 @@ xbuf_pd master_pd core_pd vdd vss sg13g2_buf_1
 xbuf_rst det_rst core_rst vdd vss sg13g2_buf_1
 xbuf_share share core_share vdd vss sg13g2_buf_1
 xbuf_strobe strobe core_strobe vdd vss sg13g2_buf_1
+xbuf_zero zero core_zero vdd vss sg13g2_buf_1
+xbuf_store store core_store vdd vss sg13g2_buf_1
 
 .ends cal_logic_block

@@ -11,7 +11,9 @@ module cal_logic (
   output logic       master_pd,
   output logic       det_rst,
   output logic       share,
-  output logic       strobe
+  output logic       strobe,
+  output logic       zero,        // detectors read the square, offset stored
+  output logic       store        // storage capacitors clamped
 );
 
   localparam logic [4:0] TICK_TRACK  = 5'd8;
@@ -69,18 +71,21 @@ module cal_logic (
   assign sar_edge = sar_history[1] && !sar_history[2];
 
   // STEP SEQUENCE
-  logic       started;
+  // The first synchronised edge only arms the search, so the master settles for one whole
+  // clk_sar period, however short the reset was, before step 0 stores its offset.
+  logic       armed, started;
   logic [2:0] step;
   logic [4:0] tick;
   logic [5:0] code_register;
   logic       step_start, decide, stopping;
 
-  assign step_start = sar_edge && !done && !load_sample && (!started || (tick >= TICK_ACCEPT && step != STEP_LAST));
+  assign step_start = sar_edge && !done && !load_sample && (started ? tick >= TICK_ACCEPT && step != STEP_LAST : armed);
   assign decide     = started && !done && !load_sample && step != 3'd0 && tick == TICK_STROBE;
   assign stopping   = done || load_sample || (decide && step == STEP_LAST);
 
   always_ff @(posedge search_clock or negedge reset_sync_n)
     if (!reset_sync_n) begin
+      armed         <= 1'b0;
       started       <= 1'b0;
       step          <= 3'd0;
       tick          <= 5'd0;
@@ -90,6 +95,8 @@ module cal_logic (
       code_register <= code_in_sample;
       done          <= 1'b1;
     end else if (!done) begin
+      if (sar_edge) armed <= 1'b1;
+
       if (step_start) begin
         tick <= 5'd0;
         if (started) begin
@@ -118,10 +125,15 @@ module cal_logic (
       det_rst <= 1'b1;
       share   <= 1'b0;
       strobe  <= 1'b0;
+      zero    <= 1'b1;
+      store   <= 1'b0;
     end else begin
       det_rst <= stopping || !started && !step_start || tick_next < TICK_TRACK;
       share   <= !stopping && (started || step_start) && tick_next >= TICK_SHARE;
       strobe  <= !stopping && started && !step_start && step != 3'd0 && tick_next == TICK_STROBE;
+      zero    <= !stopping && (!started || step == 3'd0 && !step_start);
+      store   <= !stopping && started && !step_start && step == 3'd0 &&
+                 (tick_next == TICK_SHARE || tick_next == TICK_STROBE);
     end
 
   // OUTPUTS

@@ -23,7 +23,9 @@ module cal_logic_cosim (
   output wire master_pd,
   output wire det_rst,
   output wire share,
-  output wire strobe
+  output wire strobe,
+  output wire zero,
+  output wire store
 );
 
   cal_logic logic_core (
@@ -38,7 +40,9 @@ module cal_logic_cosim (
     .master_pd (master_pd),
     .det_rst   (det_rst),
     .share     (share),
-    .strobe    (strobe)
+    .strobe    (strobe),
+    .zero      (zero),
+    .store     (store)
   );
 
 endmodule

@@ -11,7 +11,7 @@ module tb_cal_logic;
   logic [5:0] code_in = 6'd0;
   logic       code_load = 1'b0;
   wire  [5:0] code;
-  wire        cal_done, master_pd, det_rst, share, strobe;
+  wire        cal_done, master_pd, det_rst, share, strobe, zero, store;
 
   real slice_half_ns = 250.0;
   real sar_half_ns = 5000.0;
@@ -33,7 +33,7 @@ module tb_cal_logic;
 
   cal_logic dut (
     .clk_slice, .clk_sar, .rst_n, .cmp, .code_in, .code_load,
-    .code, .cal_done, .master_pd, .det_rst, .share, .strobe
+    .code, .cal_done, .master_pd, .det_rst, .share, .strobe, .zero, .store
   );
 
   // COMPARATOR MODEL
@@ -45,16 +45,39 @@ module tb_cal_logic;
 
   // MONITORS
   int  strobes, tracking_ticks, short_tracks, unknown_edges;
+  int  settle_ticks, store_ticks, stores, bad_stores, zero_strobes;
   real release_time, done_time;
+  bit  settled;
 
   always @(posedge clk_slice) begin
-    if (rst_n && (^{code, cal_done, master_pd, det_rst, share, strobe} === 1'bx)) unknown_edges++;
+    if (rst_n && (^{code, cal_done, master_pd, det_rst, share, strobe, zero, store} === 1'bx)) unknown_edges++;
     if (!det_rst && !share && !cal_done) tracking_ticks++;
+    if (rst_n && det_rst && stores == 0 && !settled) settle_ticks++;
+    if (!det_rst) settled = 1'b1;
+    if (store) store_ticks++;
+  end
+
+  // The detectors stay in reset from release through one clk_sar period and the eight reset ticks
+  // of step 0, less one tick of synchroniser phase: 27 ticks at the least.
+
+  // OFFSET STORAGE MONITOR
+  // Step 0 must track for at least eight ticks with both detector pairs on the square, then
+  // clamp the storage capacitors for two ticks with the holds shared, before any strobe.
+  always @(posedge store) begin
+    stores++;
+    if (!zero || !share || det_rst || strobes != 0 || tracking_ticks < 8 || code !== 6'b100000) bad_stores++;
+    tracking_ticks = 0;
+  end
+
+  always @(negedge store) begin
+    if (store_ticks != 2 || !zero || !share) bad_stores++;
+    store_ticks = 0;
   end
 
   always @(posedge strobe) begin
     strobes++;
     if (tracking_ticks < 8) short_tracks++;
+    if (zero || stores != 1) zero_strobes++;
     tracking_ticks = 0;
   end
 
@@ -81,6 +104,12 @@ module tb_cal_logic;
     tracking_ticks = 0;
     short_tracks = 0;
     unknown_edges = 0;
+    settle_ticks = 0;
+    store_ticks = 0;
+    stores = 0;
+    bad_stores = 0;
+    zero_strobes = 0;
+    settled = 1'b0;
     done_time = 0.0;
     sar_half_ns = sar_period_ns / 2.0;
     sar_phase_ns = phase_ns;
@@ -103,10 +132,13 @@ module tb_cal_logic;
     start(phase_ns, sar_period_ns, 4);
     wait (cal_done === 1'b1 || $realtime - release_time > 150000.0);
     #2000;
-    $sformat(detail, "code %0d, want %0d; %0d strobes; %0d short tracks; cal_done after %0.1f us; %0d unknown",
-             code, answer, strobes, short_tracks, elapsed_us(), unknown_edges);
+    $sformat(detail, {"code %0d, want %0d; %0d strobes; %0d short tracks; cal_done after %0.1f us; %0d unknown; ",
+                      "%0d settling ticks; %0d stores, %0d misplaced; %0d strobes out of sequence"},
+             code, answer, strobes, short_tracks, elapsed_us(), unknown_edges, settle_ticks, stores, bad_stores,
+             zero_strobes);
     check(name, code === answer[5:0] && strobes == 6 && short_tracks == 0 && cal_done === 1'b1 &&
-          master_pd === 1'b1 && elapsed_us() <= 90.0 && unknown_edges == 0, detail);
+          master_pd === 1'b1 && elapsed_us() <= 95.0 && unknown_edges == 0 && settle_ticks >= 27 &&
+          stores == 1 && bad_stores == 0 && zero_strobes == 0 && zero === 1'b0 && store === 1'b0, detail);
   endtask
 
   // RESET CASE
@@ -114,12 +146,14 @@ module tb_cal_logic;
     string detail;
     rst_n = 1'b0;
     #2000;
-    $sformat(detail, "code %b cal_done %b master_pd %b det_rst %b share %b strobe %b",
-             code, cal_done, master_pd, det_rst, share, strobe);
-    $display("unknown_outputs %0d", $countbits({code, cal_done, master_pd, det_rst, share, strobe}, 1'bx, 1'bz));
+    $sformat(detail, "code %b cal_done %b master_pd %b det_rst %b share %b strobe %b zero %b store %b",
+             code, cal_done, master_pd, det_rst, share, strobe, zero, store);
+    $display("unknown_outputs %0d", $countbits({code, cal_done, master_pd, det_rst, share, strobe, zero, store},
+                                               1'bx, 1'bz));
     check("reset_known_outputs",
-          !(^{code, cal_done, master_pd, det_rst, share, strobe} === 1'bx) && code === 6'b100000 &&
-          cal_done === 1'b0 && master_pd === 1'b0 && det_rst === 1'b1 && strobe === 1'b0, detail);
+          !(^{code, cal_done, master_pd, det_rst, share, strobe, zero, store} === 1'bx) && code === 6'b100000 &&
+          cal_done === 1'b0 && master_pd === 1'b0 && det_rst === 1'b1 && strobe === 1'b0 && zero === 1'b1 &&
+          store === 1'b0, detail);
   endtask
 
   // CODE_LOAD CASES
@@ -180,7 +214,7 @@ module tb_cal_logic;
     moves = 0;
     fork
       begin : watch
-        forever @(det_rst or share or strobe or dut.search_clock) moves++;
+        forever @(det_rst or share or strobe or zero or store or dut.search_clock) moves++;
       end
       #20000 disable watch;
     join
