@@ -6,6 +6,8 @@ teatunewake calib bench: supply ramp, reset release, calibration, then listening
 .include ../cells/cal_logic_cosim.spice
 
 .param supply_start=0 t_release=15u tone_delay=0.3u sar_delay=7u code_in=0 code_load=0
+.csparam half_supply={vdd / 2}
+.csparam t_limit={t_release + 130u}
 
 * QUIET RF SOURCE
 vrf rf_source 0 dc 0
@@ -15,9 +17,20 @@ xchannel vdd 0 rf_in iref clk_slice clk_sar rst_n cal_tone code_in0 code_in1 cod
 
 .control
 set num_threads=1
-save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply)
-tran 5n 115u
-wrdata calib.dat v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply)
+save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply) v(bit_out)
+
+* The run halts when cal_done rises and goes on for 26 us, past the listening window.
+stop when v(cal_done) > $&half_supply
+tran 5n $&t_limit 0 20n
+let t_halt = time[length(time) - 1]
+if t_halt < t_limit
+  let t_end = t_halt + 26u
+  delete all
+  stop when time > $&t_end
+  resume
+end
+
+wrdata calib.dat v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply) v(bit_out)
 .endc
 
 .end

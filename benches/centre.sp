@@ -20,7 +20,7 @@ xreceiver vdd 0 preamp_in_p preamp_in_n nbias iref clk_slice clk_sar rst_n cal_t
 .control
 set num_threads=1
 save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xreceiver.vtn)
-tran 5n 95u
+tran 5n 100u 0 50n
 wrdata centre_cal.dat v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xreceiver.vtn)
 .endc
 

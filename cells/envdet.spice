@@ -5,6 +5,7 @@
 XCin gate rf_in cap_cmim w=18.2u l=18.2u               $ 0.5 pF, keeps 93% of the pin swing on the gate
 XRgate gate bias vss rhigh w=0.5u l=154u               $ 500k, negligible against the 10k tank at resonance
 XRdummy dummy bias vss rhigh w=0.5u l=154u             $ matches the detector gate resistor
+XCdummy dummy vss cap_cmim w=18.2u l=18.2u             $ 0.5 pF, the same gate impedance as XCin, so a bias step stays common mode
 
 * DETECTOR AND DUMMY
 XMdet outn gate tail vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u     $ weak inversion, gm/I near 30, short L for 433 MHz

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the
 plan, and each fault below was shown with a concrete failing case. A second reading of the plan
-against the specification added the cases C1 to C3. The table keeps the failing case, its
+against the specification added the cases C1 to C3. After the first landing, its figures and
+a second review of the comparison gave R9 to R18. The table keeps the failing case, its
 severity, the fix and the test or run that covers it. Where that run is not built or not run
 yet, the row says so.
 
@@ -98,3 +99,69 @@ yet, the row says so.
      - ota bench (``cm_phase_margin_deg``, with ``cm_pm_biquad_deg`` and
        ``cm_pm_replica_deg``). The replica loading is the lower at every corner: 58.1 degrees
        at tt, 61.6 at slow_cold, 55.6 at fast_hot, against 78.9, 80.6 and 77.3 in the biquad.
+   * - R9
+     - The held difference moved 0.29 mV a code against about 2.6 mV rms of comparator
+       offset, and the 40-sample centre row reached 28.8%.
+     - serious
+     - Offset storage in step 0 behind a two-stage static preamplifier, storage between its
+       stages.
+     - master bench, slope at the comparator 11.7 mV a code at tt (4.4 to 34.5 over the
+       corners), decisions agreeing with the sign of the comparator input in every step. The
+       40-sample master run was not made. The 40-sample centre row is run by CI.
+   * - R10
+     - The square's plateaus followed rhigh, so the lock moved 11% to 19% at the fast corners.
+     - serious
+     - The limiter ends in inverters between vss and vdd, and one balanced divider sets both
+       the replica's drive and the comparison level.
+     - master bench at the three corners and five crossings (design notes). Two crossings
+       read -6.15% and -5.89% against plus or minus 5%, because of the detector's
+       cusp-against-plateau difference, not the swing.
+   * - R11
+     - The first decisions came before the replica had re-centred after power-up.
+     - serious
+     - The logic settles the master for one whole clk_sar period before step 0.
+     - Icarus cases ``search_*`` (at least 27 ticks of detector reset from release), the
+       master bench from power-up, and the centre bench at every corner. The first step
+       after step 0 still reads about one code high at tt (open).
+   * - R12
+     - A larger coupling ratio makes the lock depend on the tone's phase.
+     - serious
+     - The ratio stays near 0.6 (150 fF), and the replica keeps its coupling load in step 0.
+     - master bench over eight tone delays at tt: the lock still moves from -2.91% to
+       +10.50%, from the detector's dwell at release. Open, and listed as pending.
+   * - R13
+     - A larger replica swing raises its DC gain past 100 and its output past the cascodes.
+     - serious
+     - The replica keeps about 90 mV a side with 11.7 mV of drive.
+     - master bench, ``replica_dc_mv``, 6 mV or less at every corner and crossing
+   * - R14
+     - Without offset storage the detectors and comparator give 1.8% to 2.2% sigma.
+     - serious
+     - Offset storage, ratio-setting divider legs of about 290 um2 each.
+     - 40-sample master run with mismatch split by group, not made (pending). The 40-sample
+       centre row is run by CI.
+   * - R15
+     - The burst bench and the whole CI run did not fit their time.
+     - serious
+     - Largest steps given to every transient, the burst split into a calibrating run and a
+       detection run from the loaded code, the burst listed first.
+     - bench times and the whole run's wall time in the README
+   * - R16
+     - The slicer toggled every 4 us after cal_done without RF.
+     - serious
+     - The envelope detector's dummy gate gets the 0.5 pF of the RF side, and the slicer gets
+       series resistors and a 0.75 mV idle threshold.
+     - ``idle_edges`` row on the calib bench (25 us after cal_done) at every corner, and
+       ``idle_edges`` printed by the burst bench's detection run
+   * - R17
+     - The master bench extrapolated the lock from a fixed code and read the held
+       difference.
+     - moderate
+     - The bench takes the comparator's own decisions at eight codes around the slave's ideal
+       code at each corner.
+     - master bench (``lock_error_pct``, ``decisions_agree``)
+   * - R18
+     - The lock moved from +0.71% to +17.9% with the simulator's largest step and reltol.
+     - serious
+     - 2 pF on the divider taps so the detectors see plateaus, not edges.
+     - master bench at tt with 5 ns and 2.5 ns largest steps: -2.9055% and -2.9181%

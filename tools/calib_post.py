@@ -18,7 +18,7 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
     if supply is None:
         raise measure.MeasurementError("SIGNOFF_VDD is not set")
-    time, (reset, done, *bits, current) = measure.wrdata_columns(measure.read_table(folder / "calib.dat", 18), 9)
+    time, (reset, done, *bits, current, bit_out) = measure.wrdata_columns(measure.read_table(folder / "calib.dat", 20), 10)
     release = measure.first_crossing(time, reset, supply / 2)
     finish = measure.first_crossing(time, done, supply / 2, after=release)
     code = measure.code_from_bits([bit[-1] for bit in bits], supply)
@@ -34,6 +34,10 @@ def main():
 
     print(f"cal_time_us = {(finish - release) * 1e6:.3f}")
     print(f"listen_ua = {listen * 1e6:.3f}")
+    # Idle edges are counted from cal_done, because the master's power-down disturbs the
+    # filter there, with the tone still running and no RF.
+    edges = measure.rising_edges(time, bit_out, supply / 2)
+    print(f"idle_edges = {measure.edges_between(edges, finish, stop)}")
     print(f"code = {code}")
     print(f"code_railed = {int(measure.railed(code))}")
     return 0

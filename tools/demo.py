@@ -1,5 +1,7 @@
 """Summarise the channel's typical-corner centre and burst runs and plot their main curves."""
 
+# This script generated the plots in doc/plots from the schematic runs that `make demo` starts.
+
 import argparse
 import sys
 from pathlib import Path
@@ -25,9 +27,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     PLOTS.mkdir(parents=True, exist_ok=True)
     centre = plot_filter(args.centre)
-    code, cal_time, counts = plot_burst(args.burst)
+    code, cal_time, idle, counts = plot_burst(args.burst)
     print(f"code = {code}")
     print(f"cal_done after reset release = {cal_time * 1e6:.2f} us")
+    print(f"rising edges between cal_done and the burst = {idle}")
     print("rising edges in cycles 1 to 8: " + " ".join(map(str, counts)))
     print(f"centre after calibration = {centre / 1e3:.2f} kHz")
     print(f"plots written to {PLOTS.relative_to(ROOT)}")
@@ -53,22 +56,30 @@ def plot_filter(folder):
 
 
 def plot_burst(folder):
-    time, (reset, done, *bits, bit_out) = measure.wrdata_columns(measure.read_table(folder / "burst.dat", 18), 9)
-    start = burst_post.burst_start(ROOT)
-    code = measure.code_from_bits([bit[-1] for bit in bits], SUPPLY)
-    cal_time = measure.calibration_time(time, reset, done, SUPPLY)
-    counts = measure.edges_per_cycle(measure.rising_edges(time, bit_out, SUPPLY / 2), start, burst_post.PERIOD_S, 8)
-    window = (time > start - 4e-6) & (time < start + 36e-6)
-    figure, axis = plt.subplots(figsize=(5, 2.6), dpi=100)
-    axis.plot((time[window] - start) * 1e6, bit_out[window], linewidth=0.8)
-    for cycle in range(9):
-        axis.axvline(4 * cycle, color="grey", linewidth=0.5, linestyle=":")
-    axis.set_xlabel("time from burst start (us)")
+    cal_time, code, _ = burst_post.calibration(folder, SUPPLY)
+    start = burst_post.deck_time("t_burst")
+    found = burst_post.detection(folder, SUPPLY, start)
+    table = measure.read_table(folder / "burst_rf.dat", 24)
+    time, signals = measure.wrdata_columns(table, 12)
+    bit_out = signals[8]
+    stop = start + burst_post.CYCLES * burst_post.PERIOD_S
+    window = time > found["loaded"] - 2e-6
+
+    # Edges outside the burst are findings of their own, so the plot spans the idle window too.
+    figure, axis = plt.subplots(figsize=(6, 2.6), dpi=100)
+    axis.plot(time[window] * 1e6, bit_out[window], linewidth=0.8)
+    for cycle in range(1, burst_post.CYCLES):
+        axis.axvline((start + cycle * burst_post.PERIOD_S) * 1e6, color="grey", linewidth=0.5, linestyle=":")
+    for at, label in ((found["loaded"], "cal_done"), (start, "burst start"), (stop, "burst end")):
+        axis.axvline(at * 1e6, color="tab:red", linewidth=0.8, linestyle="--")
+        axis.annotate(label, (at * 1e6, SUPPLY * 1.02), fontsize=7, ha="center")
+    axis.set_ylim(-0.1, SUPPLY * 1.15)
+    axis.set_xlabel("time (us)")
     axis.set_ylabel("bit_out (V)")
-    axis.set_title("Slicer output over a -42 dBm burst, schematic, tt", fontsize=9)
+    axis.set_title(f"Slicer output, idle then a -42 dBm burst, schematic, tt (code {code})", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOTS / "slicer_burst.png")
-    return code, cal_time, counts
+    return code, cal_time, found["idle"], found["counts"]
 
 
 if __name__ == "__main__":

@@ -134,6 +134,13 @@ def edges_per_cycle(edges, start, period, cycles):
     return counts
 
 
+def edges_between(edges, start, stop):
+    """Number of edges at or after start and before stop."""
+    if stop <= start:
+        raise MeasurementError("edges_between: the window closes before it opens")
+    return sum(1 for edge in edges if start <= edge < stop)
+
+
 def cycles_ok(counts, first=5, last=8):
     """How many of the cycles first to last (counted from 1) hold exactly one edge."""
     if len(counts) < last:

@@ -39,6 +39,26 @@ def main():
     done = np.where(time >= 96.2, 1.2, 0.0)
     write("calibration.dat", [time * 1e-6, reset, time * 1e-6, done])
 
+    # BURST BENCH RUNS
+    # Calibration: rst_n at 15 us, cal_done at 87 us, code 31, vtn 0.45 V.
+    time = np.round(np.arange(0, 88.0001, 0.5), 6)
+    bits = [np.full_like(time, 1.2 if 31 >> position & 1 else 0.0) for position in range(6)]
+    signals = [np.where(time >= 15.0, 1.2, 0.0), np.where(time >= 87.0, 1.2, 0.0), *bits, np.full_like(time, 0.45)]
+    write("burst_cal.dat", [column for signal in signals for column in (time * 1e-6, signal)])
+
+    # Detection: cal_done at 14 us, one idle pulse at 20 us, burst from 38 us with rising edges
+    # 0, 1, 1, 1, 1, 1, 2, 1 in its eight cycles, so cycles 5 to 8 hold 1, 1, 2, 1.
+    pulses = [(20.0, 20.5), (42.5, 43.5), (46.5, 47.5), (50.5, 51.5), (54.5, 55.5), (58.5, 59.5), (62.5, 63.0),
+              (63.5, 64.0), (66.5, 67.5)]
+    time = np.round(np.arange(0, 71.0001, 0.25), 6)
+    bit_out = np.zeros_like(time)
+    for begin, end in pulses:
+        bit_out[(time >= begin) & (time < end)] = 1.2
+    bits = [np.full_like(time, 1.2 if 31 >> position & 1 else 0.0) for position in range(6)]
+    signals = [np.where(time >= 12.0, 1.2, 0.0), np.where(time >= 14.0, 1.2, 0.0), *bits, bit_out,
+               np.full_like(time, 0.45), np.full_like(time, 0.6), np.full_like(time, 0.6)]
+    write("burst_rf.dat", [column for signal in signals for column in (time * 1e-6, signal)])
+
 
 if __name__ == "__main__":
     main()

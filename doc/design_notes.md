@@ -171,3 +171,174 @@ attempts followed, each run on the master bench at tt with `--samples 0`:
   keeps running after cal_done, reaching the slave through a shared line, or the StrongARM's
   kickback (spikes of about 4 mV on the biquad outputs at each clock) exciting the biquad,
   whose Q is 4.3. This is open and listed as pending.
+
+## Corners and crossings
+
+The block benches were run once outside CI at the crossings of the specification's ranges that
+the three CI corners leave out (`signoff sim` from a scratch copy of the configuration with the
+crossings added as corners, schematic, `--samples 0`). The master bench at the crossings is in
+the tuning master's section below.
+
+| Bench, figure | Target | tt | slow_cold | fast_hot | ff 85 C 1.08 V bcs | ss fast passives | ff slow passives | ss 85 C 1.08 V wcs | ff -20 C 1.32 V bcs | ss -20 C 1.32 V wcs | tt 85 C 1.08 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dac, range_low_pct | at least 35 | 37.79 | 37.76 | 37.38 | 37.37 | 37.77 | 37.76 | 37.72 | 37.78 | 37.82 | 37.62 |
+| dac, range_high_pct | at least 35 | 36.35 | 36.24 | 36.00 | 35.98 | 36.33 | 36.31 | 36.27 | 36.32 | 36.38 | 36.19 |
+| dac, max_step_pct | at most 2 | 1.905 | 1.905 | 1.874 | 1.870 | 1.904 | 1.904 | 1.900 | 1.906 | 1.908 | 1.890 |
+| dac, f0 at code 32, kHz | printed | 250.4 | 257.6 | 247.1 | 244.0 | 270.1 | 240.3 | 186.9 | 344.9 | 261.9 | 210.1 |
+| ota, cm_phase_margin_deg | at least 45 | 58.08 | 61.58 | 55.62 | 56.63 | 58.10 | 57.77 | 62.67 | 52.23 | 59.86 | 59.87 |
+| detector, phase_margin_deg | at least 45 | 56.08 | 60.15 | 53.89 | 58.09 | 52.06 | 61.03 | 63.51 | 47.62 | 54.88 | 60.78 |
+| frontend, envelope at -42 dBm, mV | 50 (plan) | 71.6 | 110.4 | **40.2** | **37.9** | 58.4 | 83.2 | 53.7 | 86.2 | 119.0 | **46.5** |
+| frontend, preamp gain | near 25 (plan) | 22.1 | 37.0 | 10.4 | 9.3 | 13.2 | 31.8 | 16.3 | 26.5 | 43.1 | 13.0 |
+| frontend, preamp high-pass, kHz | under 20 | 8.29 | 5.38 | 14.12 | 14.12 | 12.25 | 6.06 | 6.94 | 10.95 | 5.37 | 9.55 |
+| frontend, preamp low-pass, MHz | over 2.5 (plan) | **2.34** | **1.74** | 3.41 | 3.42 | 2.95 | **1.99** | **2.17** | 2.71 | **1.73** | 2.65 |
+
+- The dac, ota and detector benches hold at every crossing. The thinnest margins are at ff,
+  -20 C, 1.32 V with fast passives: the detector at 47.6 degrees (its crossover moves up to
+  5.2 MHz) and the replica-loaded CMFB loop at 52.2 degrees.
+- **The envelope falls under the plan's 50 mV when hot.** No device leaves saturation. The
+  detector's gm/I falls from 31 to 26 and its rhigh load from 400 kohm to 263 kohm, which
+  together keep about half of the swing. Lengthening the six 123.5 um rhigh units of the
+  envelope detector to 190 um (615 kohm at tt) gave 51.8 mV at ff, 85 C, 1.08 V, 55.4 mV at
+  fast_hot and 62.3 mV at tt, 85 C, 1.08 V in a scratch copy, with the envelope pole moving
+  from about 1 MHz to about 0.65 MHz. It is not taken yet, because the burst, calib and centre
+  benches were not run with it. The burst at -42 dBm is detected at fast_hot without it. The
+  case is listed as pending.
+- **The preamp's gain follows rhigh and temperature** (9.3 to 43), because its tails come from
+  the fixed 1 uA reference into rhigh loads. A constant-gm reference would hold it, at more
+  current. It is listed as pending with the low-pass corner, which is under 2.5 MHz wherever
+  rhigh is slow.
+- **Tuning headroom is thin at ss, 85 C, 1.08 V with slow passives.** The biquad centres at
+  250 kHz at code 61 there (dac bench run at every code, scratch), two codes from the top, and
+  at code 9 at ff, -20 C, 1.32 V with fast passives. The centre bench was not run at the
+  crossings.
+- The bench times at tt on one core were 49 s (dac), 25 s (frontend), 1.6 s (ota) and 0.95 s
+  (detector).
+- The frontend deck's largest step is its 0.1155 ns print step (20 points a carrier cycle).
+  Halving it moved the envelope at tt from 71.60 mV to 72.72 mV, which is 5% of its 21.6 mV
+  margin to the plan's 50 mV.
+
+## Tuning master, second cut
+
+The second cut ends the limiter in two inverters, so the square swings between vss and vdd,
+and one balanced rhigh string (194 kohm, 11.3 kohm, 2 kohm a side, 2.9 uA) gives the replica
+11.7 mV and the comparison taps 6.6 times that. The lock is then the ratio of the inner legs,
+which held within 0.1% between tt and fast_hot. In step 0 (zero high) the replica-side
+detectors read a coupled copy of the square through the same pass gates that select the
+replica in steps 1 to 6, and a two-stage preamplifier (cells/holdamp.spice, a split PMOS pair
+with rhigh loads) stores the held difference on 0.5 pF between its stages while store is
+high. The logic settles the master for one whole clk_sar period before step 0. Figures are
+from the master bench (`signoff sim ... master`, schematic, `--samples 0`), which finds the
+slave's ideal code from its AC response at all 64 codes and then takes the comparator's own
+decisions at eight codes around it, after the channel's power-up sequence.
+
+- **StrongARM kickback on floating storage nodes.** With the storage capacitors at the
+  comparator's inputs, a code at +9.6 mV decided low, and every strobe left -5 to -13 mV on
+  the stored nodes. The storage now sits between the two preamplifier stages, and the
+  comparator sees the second stage's resistive outputs with 0.5 pF. Decisions then agreed
+  with the sign of the comparator's input in every step of every run.
+- **Standby current doubled to 74.5 nA** while the second stage's loads held the comparator's
+  gates at vdd. A PMOS preamplifier with its loads to vss rests at vss with pd high. The
+  standby current read 15 to 20 us after pd is 14.4 nA at tt (first cut 34.9 nA). It decays
+  for about 10 us after pd (383 nA at 0.5 us, 28 nA at 6.5 us), so the bench reads it late.
+- **vref_r, 5 Mohm from vref, was a soft node.** At slow_cold it sat 10 mV above vref and
+  drifted 18 mV within step 1, so every decision was low. The replica-side clamps now go to
+  vref directly, and the slope at the comparator became linear at about 12 mV a code at tt.
+- **The lock moved with the corner** (-0.77% at tt, +1.08% at slow_cold, +6.49% at fast_hot
+  with 0.2 pF on the taps). The holds read above the true maximum of their input, by 8 to
+  10 mV on the square's plateau and 7 to 9 mV on the triangle's cusp at tt, but by 14 to 16
+  and 11 to 14 mV at fast_hot. The cusp-against-plateau difference of the closed-loop
+  detector grows with temperature. 2 pF on the taps (about 200 ns) and a ratio 2.2% lower
+  centre the corners.
+- **The lock depends on the tone's phase at the release** (tt, tone delay in 0.5 us steps:
+  -2.91, -1.96, +0.76, +10.50, -2.86, -1.92, +0.71, +10.48%). At 1.5 us and 3.5 us the release
+  comes about 0.2 us after a square edge, with the replica at a cusp. A detector released at
+  its input's peak never closes its loop, so its hold lacks the 8 to 14 mV that a tracking
+  detector adds. The bench now runs at 1.5 us, its worst delay. This is open, and it is the
+  largest term of the budget below.
+- **The first step after step 0 reads high** by about one code at tt, three at slow_cold. A
+  search's first trial is usually far from the lock, so it seldom decides a bit, but the
+  replica's re-centring after step 0 is not finished. This is open.
+
+Attempts on the master's lock against the master's own limit of plus or minus 5% (tone delay
+0, largest step 5 ns):
+
+| Attempt | Change | tt | slow_cold | fast_hot | worst crossing |
+|---|---|---|---|---|---|
+| A1 | second cut, 0.2 pF on the taps | -0.77 | +1.08 | +6.49 | not run |
+| A2 | 2 pF on the taps | -0.71 | +2.47 | +5.67 | not run |
+| A3 | A2 with the ratio 2.2% lower (adopted) | -2.91 | +0.23 | +3.65 | -6.15 (ff, slow passives) |
+| A4 | A3 with the holds reset 30 mV below the clamp level (scratch, not adopted) | +1.85 | not run | +8.51 | not run |
+
+A4 cut the phase spread at tt from 13.4% to 6.2% (+1.85% at delay 0, +8.08% at 1.5 us) but
+moved fast_hot to +8.51%. A detector whose offset does not depend on its dwell time, or A4's
+lower reset level with the ratio centred again, is the next step.
+
+The adopted cut at the crossings (tone delay 0):
+
+| Corner | Ideal code | Lock code | lock_error_pct | Slope, mV a code | Replica DC, mean (worst), mV |
+|---|---|---|---|---|---|
+| tt | 31.86 | 29.40 | -2.91 | 11.7 | -0.56 (4.1) |
+| slow_cold | 29.49 | 29.68 | +0.23 | 34.5 | 1.42 (5.3) |
+| fast_hot | 32.99 | 36.16 | +3.65 | 4.39 | -0.41 (3.6) |
+| ff, 85 C, 1.08 V, fast passives | 43.48 | 46.42 | +3.02 | 7.37 | -0.33 (4.0) |
+| ss, 27 C, 1.2 V, fast passives | 25.68 | 27.35 | +2.12 | 5.36 | -0.44 (3.7) |
+| ff, 27 C, 1.2 V, slow passives | 35.42 | 29.98 | **-6.15** | not linear | 2.51 (5.9) |
+| ss, 85 C, 1.08 V, slow passives | 50.79 | 52.14 | +1.29 | 4.40 | -0.62 (4.0) |
+| ff, -20 C, 1.32 V, fast passives | 15.20 | 11.21 | **-5.89** | 25.2 | 0.26 (4.4) |
+
+- Halving the bench's largest step from 5 ns to 2.5 ns moved lock_error_pct at tt from
+  -2.9055% to -2.9181%, so the figure is converged (R18).
+- The replica's output DC stays within 6 mV everywhere, far inside R2's 100 mV.
+- The standby current with pd high is 158 to 276 nA at the fast corners.
+- The 40-sample run of the master bench was not made (about 5.5 min a sample).
+
+### Error budget of the comparison
+
+In codes at the StrongARM's input, with the slope of each corner (11.7 mV a code at tt, 34.5 at
+slow_cold, 4.4 at fast_hot):
+
+| Term | tt | fast_hot | Basis |
+|---|---|---|---|
+| StrongARM offset, 2.6 mV rms | 0.22 | 0.59 | first cut's six-seed figure over the slope |
+| kT/C of the storage | 0.07 | 0.11 | calculated, 0.13 mV at the second stage's input |
+| Charge injection at store opening | 0.002 | | measured in step 0 |
+| Leakage of the storage over 70 us | 0.12 | 0.23 | drift of the comparator input with the holds in reset |
+| Second stage's own offset, not stored | 0.45 | 0.7 | estimated from 0.8 mV rms, not simulated |
+| Tone phase at release | about 11 (13.4%) | | measured at tt, the dominant term |
+| Cusp against plateau over corners | | | about 9.8% from corner to corner |
+| Large-signal and leakage loss of the replica | | about 0.5 | x near 9.5 at tt and 6.5 at fast_hot |
+| Replica against slave | not separated | | no run |
+
+Offset storage turned the comparator's offset from about nine codes into a fraction of one.
+What is left is systematic and set by the peak detector's dwell, which storage cannot see
+because both pairs read the same waveform shape in step 0.
+
+## Slicer without RF, second look
+
+- **The master's power-down rang the biquad.** When master_pd rose, nbias dipped from 282.6 to
+  259.5 mV for about 40 ns. The envelope detector's gate has 0.5 pF to the RF pin, but its
+  dummy gate had none, so the step became a -2.8 mV differential pulse, about -47 mV at the
+  preamp output, and the biquad rang at its centre (4.5 mV in the first 5 us). The slicer,
+  with no offset in a nominal run, followed the ringing and rose every 4 us (calibrating run
+  continued 30 us past cal_done, tt: 7 edges). The same ringing appeared with the slicer's
+  clock held off and with the tone switched off. The dummy gate now has its own 0.5 pF.
+- **With the ringing gone, the slicer's kickback decided each bit.** The StrongARM kicked about
+  9 mV peak to peak onto the biquad outputs with a sign that follows its decision, so bit_out
+  toggled near 500 kHz. 100 kohm rhigh in series with each slicer input cut the kick at the
+  biquad to 0.45 mV, and a 7.5 nA sink on one side sets a 0.75 mV idle threshold, about 1/25
+  of the band-pass output at -42 dBm. With both, tt and slow_cold gave no edge in the 30 us
+  after cal_done. fast_hot gave one edge and then settled at 1, for a reason not found yet.
+
+## Whole-channel simulation time, second look
+
+- **d_cosim doubled the time points under the carrier.** Over 2 us of steady carrier at tt the
+  detection run took 34.7k points and 443 s with the logic under d_cosim, and 17.0k points and
+  195 s with the logic's loaded stand-in. Removing the powered-down master saved about 40% of
+  a point's cost, and reltol 1e-3 halved the points but read the envelope 5.3% low. The burst
+  bench therefore calibrates in a first run with the logic under d_cosim, and detects in a
+  second run that starts from its operating point with the code loaded and the logic's
+  loaded stand-in, because the logic only holds code_in there.
+- **The centre bench's calibrating run** took 28.1k points with a largest step of 50 ns under
+  Gear at reltol 1e-4 (6.8 min for the whole bench at tt), 18.7k at reltol 1e-3 (5.4 min) and
+  14.6k under trapezoidal integration at reltol 1e-3 (4.4 min). The master's lock was not yet
+  shown converged against reltol, so the configuration keeps Gear at 1e-4.
