@@ -31,8 +31,10 @@ xchannel vdd 0 rf_in iref clk_slice clk_sar rst_n cal_tone code_in0 code_in1 cod
 set num_threads=1
 
 * Gear damps the matched RF tank and reads the envelope about 20% low at 20 points a carrier
-* cycle, so this run uses trapezoidal integration.
-option method=trap
+* cycle, so this run uses trapezoidal integration. reltol 1e-3 takes 2.4 times fewer points
+* under the carrier and reads the envelope 5.3% low at tt, which errs on the side of a
+* missed cycle.
+option method=trap reltol=1e-3
 save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(bit_out)
 + v(xchannel.xreceiver.vtn) v(xchannel.envelope_p) v(xchannel.envelope_n)
 tran 5n $&t_stop 0 20n

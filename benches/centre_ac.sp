@@ -24,20 +24,16 @@ xreceiver vdd 0 preamp_in_p preamp_in_n nbias iref clk_slice clk_sar rst_n cal_t
 
 .control
 set num_threads=1
+
+* The operating point at reltol 1e-4 failed at slow_cold for some codes (every node at nan,
+* gmin and source stepping both failed). At reltol 1e-3 it converges, and vtn and the
+* response agreed with the 1e-4 solution within 1 nV and 1e-7 where both converged.
+option reltol=1e-3
 op
 wrdata centre_op.dat v(xreceiver.vtn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 ac dec 200 50k 2meg
 let response = abs(v(xreceiver.bandpass_p) - v(xreceiver.bandpass_n))
 wrdata centre_ac.dat response
-
-* MID-SCALE CODE
-alterparam code_in = 32
-reset
-op
-wrdata centre_uncal_op.dat v(xreceiver.vtn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-ac dec 200 50k 2meg
-let response = abs(v(xreceiver.bandpass_p) - v(xreceiver.bandpass_n))
-wrdata centre_uncal.dat response
 .endc
 
 .end

@@ -41,6 +41,14 @@ def main():
     cal_time = measure.calibration_time(time, reset, done, supply)
     code = measure.code_from_bits([bit[-1] for bit in bits], supply)
 
+    # MID-SCALE RESPONSE RUN
+    # A second operating point in the same run, after alterparam and reset, failed at
+    # slow_cold with every node at nan, so each code gets a run of its own.
+    text = deck.compose(ROOT / "benches/centre_ac.sp", header, netlist, {"code_in": 32})
+    deck.run(text, folder, "centre_uncal", minutes=10)
+    Path(folder, "centre_op.dat").rename(folder / "centre_uncal_op.dat")
+    Path(folder, "centre_ac.dat").rename(folder / "centre_uncal.dat")
+
     # RESPONSE RUN
     text = deck.compose(ROOT / "benches/centre_ac.sp", header, netlist, {"code_in": code})
     deck.run(text, folder, "centre_ac", minutes=10)

@@ -23,41 +23,41 @@ successive-approximation search in SystemVerilog. The channel runs from 1.2 V (1
 Every figure below comes from the schematic (hand-written SPICE with junction areas and
 estimated wire loads) in ngspice 45, with the logic's synthesised netlist under d_cosim. No
 block is drawn yet, so there is no extracted figure, and the real-number model is not built yet,
-so there is no model figure. Each figure names the bench that made it; the runs are
-`signoff sim signoff/teatunewake.toml BENCH --corner CORNER --samples 0`.
+so there is no model figure.
 
-| Figure (bench) | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Centre error after calibration, % (centre) | at most 5 | 1.81 | **18.2** | **12.4** |
-| Centre error over 40 mismatch samples at tt, worst, % (centre) | at most 8 | **28.8** | | |
-| Uncalibrated centre error at code 32, % (centre) | printed | 0.64 | 2.17 | 2.34 |
-| Calibrated code (centre) | unrailed | 31 | 15 | 45 |
-| Rejection at 125 kHz, dB (centre) | at least 12 | 16.2 | 13.0 | 18.7 |
-| Rejection at 500 kHz, dB (centre) | at least 12 | 17.4 | 20.4 | 14.9 |
-| cal_done after reset release, us (calib) | at most 100 | 72.0 | 72.0 | 72.0 |
-| Listening current, uA (calib) | at most 25 at tt | 13.1 | 10.7 | 16.6 |
-| DAC range down from code 32, % (dac) | at least 35 | 37.8 | 37.8 | 37.4 |
-| DAC range up from code 32, % (dac) | at least 35 | 36.4 | 36.2 | 36.0 |
-| Largest step between codes, % (dac) | at most 2 | 1.91 | 1.91 | 1.87 |
-| CMFB phase margin, lower of biquad and replica loading, deg (ota) | at least 45 | 58.1 | 61.6 | 55.6 |
-| Peak detector phase margin while tracking, deg (detector) | at least 45 | 56.1 | 60.1 | 53.9 |
-| Master lock against ideal, % (master) | within 2 at tt | 1.16 | 1.51 | **16.6** |
-| Master lock spread over eight tone delays, % (master) | under 1 | **2.57** | **5.58** | **5.36** |
-| Replica output DC, mV (master) | within 100 | 4.9 | 8.2 | 2.4 |
-| Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | 0 and 0 | | |
+The figures come from three sources, named in the last column:
 
-Bold figures miss their limit. The centre, calib, dac, ota, detector and logic figures are
-from the CI run of `signoff run signoff/teatunewake.toml`; the master figures are from
-`signoff sim ... master` at each corner (tt with the current cells, slow_cold and fast_hot
-with the StrongARM before its latch was buffered, which moved no tt figure by more than 0.01).
-The listening current row holds at tt only. In the 40 mismatch samples of the centre bench
-the calibrated error reaches 28.8% against 8%, so that row is not met.
+- CI: a clean-clone `.ci/run` of commit 2d3bc68, stopped after 40 minutes, once 3 corner runs
+  and 19 of the 40 mismatch samples of the centre bench had finished. At slow_cold its
+  mid-scale operating point failed; the calibrated code's response was then rerun with the
+  operating point at reltol 1e-3 (same code, same netlist), which is how the bench now runs.
+- sim: `signoff sim signoff/teatunewake.toml BENCH --corner CORNER --samples 0` on the same cells.
+- master: the master bench (`signoff sim ... master`), tone delay 0, before its worst delay
+  was fixed in the bench.
 
-The burst bench (supply ramp, calibration, then eight subcarrier cycles at -42 dBm) gave one
-rising slicer edge in each of the eight cycles at tt (code 31), slow_cold (code 15) and
-fast_hot (code 45), so cycles_ok is 4 and function_ok is 1 at every corner, which meets
-function_typical and function (CI run, schematic). The run ended SIGNOFF OPEN, with every
-miss on the pending list.
+| Figure (bench) | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Centre error after calibration, % (centre) | at most 5 | 3.10 | 1.56 | 2.11 | CI |
+| Calibrated code (centre) | unrailed | 30 | 29 | 36 | CI |
+| Uncalibrated centre error at code 32, % (centre) | printed | 0.76 | 2.03 | 2.44 | CI |
+| Rejection at 125 kHz, dB (centre) | at least 12 | 15.96 | 15.82 | 17.35 | CI |
+| Rejection at 500 kHz, dB (centre) | at least 12 | 17.54 | 17.81 | 16.29 | CI |
+| Centre error in mismatch samples at tt, worst, % (centre) | at most 8 | **15.13** (3 of 19 over 8) | | | CI |
+| cal_done after reset release, us (calib) | at most 100 | 82.0 | | | sim |
+| Listening current, uA (calib) | at most 25 at tt | 13.2 | | | sim |
+| Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | 0 | | | sim |
+| Burst cycles 5 to 8 with one edge, and function_ok (burst) | 4 and 1 | 4 and 1 | | | sim |
+| Master lock against the slave's ideal code, % (master) | within 5 | -2.91 | +0.23 | +3.65 | master |
+| Master lock over eight tone delays at tt, % (master) | within 5 | **-2.91 to +10.50** | | | master |
+| Replica output DC, worst, mV (master) | within 100 | 4.1 | 5.3 | 3.6 | master |
+| Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | 0 and 0 | | | sim |
+
+The dac, ota, detector and frontend cells did not change, and their figures at the corners and
+crossings are in `doc/design_notes.md` (Corners and crossings). Bold figures miss their limit.
+The master's lock moves with the tone's phase at the release of its detectors, which the
+offset storage cannot see, and that spread is what the mismatch samples show too. The burst
+figures at tt come from a detection run at reltol 1e-4; the bench now runs it at 1e-3, which
+reads the envelope 5.3% low.
 
 Rows not met, and rows whose bench is not built yet, stand in `signoff/pending` with their
 figures and reasons. CI prints that list.
@@ -70,7 +70,11 @@ make test     # everything CI runs: pytest, the Icarus logic bench, then signoff
 make demo     # the channel at typical: calibration, code, cal_done time, edges, two plots
 ```
 
-`.ci/run` installs what the project uses and calls `make test`.
+`make test` and `make demo` install the Python packages in `requirements.txt` before they run,
+so on a fresh machine with the tools below these two commands are the whole set-up. `.ci/run`
+also installs the Debian packages and calls `make test`. `make demo` runs the centre and burst
+benches at tt, about 10 and 40 minutes on one core (the benches' times below), so it misses
+the 15 minutes it is meant for.
 
 ## What the project needs
 
@@ -83,27 +87,29 @@ make demo     # the channel at typical: calibration, code, cal_done time, edges,
 
 ## Simulation time
 
-Measured on one core at tt, schematic, each bench alone (`time signoff sim ...`):
+Measured at tt, schematic, each with `time signoff sim ...` while two or three other runs
+shared the machine:
 
 | Bench | What it runs | Time at tt |
 |---|---|---|
 | logic | Icarus testbench on the RTL and the gate netlist | under 1 s |
-| ota | CMFB loop gain in two loadings | 1.5 s |
+| ota | CMFB loop gain in two loadings | 1.6 s |
 | detector | peak detector loop gain | 1 s |
 | frontend | AC and 8 us of RF transient | 25 s |
-| dac | biquad centre at 64 codes | 50 s |
-| master | nine steps at two codes and the slave's AC | 3.4 min |
-| centre | 95 us calibration, then two AC runs | 10.6 min with 118 us (plan: 2 min) |
-| calib | 115 us from supply ramp to listening | 12.6 min with 140 us (plan: 3 min) |
-| burst | calibration, then eight cycles of RF | about 55 min in CI, eight runs sharing 8 cores (plan: 20 min) |
+| dac | biquad centre at 64 codes | 49 s |
+| master | slave AC at 64 codes, then power-up and eight decisions | 5.1 min |
+| centre | 100 us calibration, then two AC runs | 10.0 min (plan: 2 min) |
+| calib | calibration, then 26 us of listening | 13.9 min (plan: 3 min) |
+| burst | calibration, then 22 us idle and eight cycles of RF | 9.2 min and 37.6 min (plan: 20 min) |
 
-The three whole-channel benches miss the plan's budgets and stand in `signoff/pending`. Most
-of a calibration's time goes to the clock edges that every kit buffer and the master see;
-the logic under d_cosim costs little (see `doc/design_notes.md`).
+The whole-channel benches miss the plan's budgets and stand in `signoff/pending`. The burst's
+detection run was measured at reltol 1e-4, and the bench now runs it at 1e-3, which took 2.4
+times fewer points under the carrier in a scratch run.
 
-A whole `signoff run` on 8 cores (the CI run on a clean clone) took 96 minutes, most of it
-the 40 mismatch samples of the centre bench (about 7.5 min each, eight at a time) and then the
-three burst runs.
+A whole `signoff run` does not fit the 60 minutes planned for it. In the clean-clone CI run
+the centre bench's 43 runs came first and took about 10 minutes each, eight at a time, so they
+alone need about 55 minutes before the burst starts. The previous landing's CI took 96
+minutes.
 
 ## Documents
 

@@ -342,3 +342,15 @@ because both pairs read the same waveform shape in step 0.
   Gear at reltol 1e-4 (6.8 min for the whole bench at tt), 18.7k at reltol 1e-3 (5.4 min) and
   14.6k under trapezoidal integration at reltol 1e-3 (4.4 min). The master's lock was not yet
   shown converged against reltol, so the configuration keeps Gear at 1e-4.
+- **The centre bench's response run failed its operating point at slow_cold** with the
+  second-cut master (clean-clone CI run). The operating point at the calibrated code 29
+  converged, but the one at the mid-scale code after `alterparam` and `reset` ended with every
+  node at nan, and runs of their own at codes 31 and 32 failed in gmin and source stepping
+  too. At reltol 1e-3 the operating point converges at every code tried, and at code 29 at
+  slow_cold and code 30 at tt vtn agreed with the reltol 1e-4 solution within 1 nV and the
+  response within 1e-7. The response deck now takes its operating point at reltol 1e-3, and
+  each code gets a run of its own.
+- **The burst's detection run** at reltol 1e-4 took about 37 minutes at tt. It now runs at
+  reltol 1e-3, which took 2.4 times fewer points under the carrier and read the envelope 5.3%
+  low (70.44 mV against 74.35 mV over 2 us of carrier at tt), so it errs toward a missed
+  cycle.
