@@ -25,13 +25,15 @@ estimated wire loads) in ngspice 45, with the logic's synthesised netlist under 
 block is drawn yet, so there is no extracted figure, and the real-number model is not built yet,
 so there is no model figure.
 
-The figures come from three sources, named in the last column:
+The figures come from four sources, named in the last column:
 
 - CI: a clean-clone `.ci/run` of commit 2d3bc68, stopped after 40 minutes, once 3 corner runs
   and 19 of the 40 mismatch samples of the centre bench had finished. At slow_cold its
   mid-scale operating point failed; the calibrated code's response was then rerun with the
   operating point at reltol 1e-3 (same code, same netlist), which is how the bench now runs.
 - sim: `signoff sim signoff/teatunewake.toml BENCH --corner CORNER --samples 0` on the same cells.
+- deck: the burst bench's detection deck alone at reltol 1e-3, through the bench's own compose
+  and run code with the corner's header, at the code the centre bench found.
 - master: the master bench (`signoff sim ... master`), tone delay 0, before its worst delay
   was fixed in the bench.
 
@@ -43,21 +45,23 @@ The figures come from three sources, named in the last column:
 | Rejection at 125 kHz, dB (centre) | at least 12 | 15.96 | 15.82 | 17.35 | CI |
 | Rejection at 500 kHz, dB (centre) | at least 12 | 17.54 | 17.81 | 16.29 | CI |
 | Centre error in mismatch samples at tt, worst, % (centre) | at most 8 | **15.13** (3 of 19 over 8) | | | CI |
-| cal_done after reset release, us (calib) | at most 100 | 82.0 | | | sim |
-| Listening current, uA (calib) | at most 25 at tt | 13.2 | | | sim |
-| Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | 0 | | | sim |
-| Burst cycles 5 to 8 with one edge, and function_ok (burst) | 4 and 1 | 4 and 1 | | | sim |
+| cal_done after reset release, us (calib) | at most 100 | 82.0 | 82.0 | 82.0 | sim |
+| Listening current, uA (calib) | at most 25 at tt | 13.2 | 11.3 | 16.3 | sim |
+| Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | 0 | 0 | **1** | sim |
+| Burst cycles 5 to 8 with one edge (burst, detection run) | 4 | 4 | 4 | 4 | deck |
+| function_ok (burst, both runs) | 1 | 1 | | | sim |
 | Master lock against the slave's ideal code, % (master) | within 5 | -2.91 | +0.23 | +3.65 | master |
 | Master lock over eight tone delays at tt, % (master) | within 5 | **-2.91 to +10.50** | | | master |
 | Replica output DC, worst, mV (master) | within 100 | 4.1 | 5.3 | 3.6 | master |
 | Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | 0 and 0 | | | sim |
 
-The dac, ota, detector and frontend cells did not change, and their figures at the corners and
-crossings are in `doc/design_notes.md` (Corners and crossings). Bold figures miss their limit.
+The dac, ota and detector benches' figures at the corners and crossings are in
+`doc/design_notes.md` (Corners and crossings). The frontend figures there were taken before the
+envelope detector's dummy gate got its 0.5 pF. Bold figures miss their limit.
 The master's lock moves with the tone's phase at the release of its detectors, which the
-offset storage cannot see, and that spread is what the mismatch samples show too. The burst
-figures at tt come from a detection run at reltol 1e-4; the bench now runs it at 1e-3, which
-reads the envelope 5.3% low.
+offset storage cannot see, and that spread is what the mismatch samples show too. The
+function_ok figure at tt comes from a whole burst bench with its detection run at reltol 1e-4;
+the bench now runs it at 1e-3, which reads the envelope 5.3% low.
 
 Rows not met, and rows whose bench is not built yet, stand in `signoff/pending` with their
 figures and reasons. CI prints that list.
@@ -100,11 +104,10 @@ shared the machine:
 | master | slave AC at 64 codes, then power-up and eight decisions | 5.1 min |
 | centre | 100 us calibration, then two AC runs | 10.0 min (plan: 2 min) |
 | calib | calibration, then 26 us of listening | 13.9 min (plan: 3 min) |
-| burst | calibration, then 22 us idle and eight cycles of RF | 9.2 min and 37.6 min (plan: 20 min) |
+| burst | calibration, then 22 us idle and eight cycles of RF | 9.2 min and 16.2 min (plan: 20 min) |
 
 The whole-channel benches miss the plan's budgets and stand in `signoff/pending`. The burst's
-detection run was measured at reltol 1e-4, and the bench now runs it at 1e-3, which took 2.4
-times fewer points under the carrier in a scratch run.
+detection run took 37.6 min at reltol 1e-4 and 16.2 min at 1e-3, which the bench now uses.
 
 A whole `signoff run` does not fit the 60 minutes planned for it. In the clean-clone CI run
 the centre bench's 43 runs came first and took about 10 minutes each, eight at a time, so they

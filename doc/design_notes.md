@@ -328,6 +328,10 @@ because both pairs read the same waveform shape in step 0.
   biquad to 0.45 mV, and a 7.5 nA sink on one side sets a 0.75 mV idle threshold, about 1/25
   of the band-pass output at -42 dBm. With both, tt and slow_cold gave no edge in the 30 us
   after cal_done. fast_hot gave one edge and then settled at 1, for a reason not found yet.
+  With the second-cut master the calib bench gives idle_edges 0 at tt and slow_cold and 1 at
+  fast_hot (`signoff sim ... calib`), and the burst bench's detection deck, started from its
+  operating point, gives 1 edge at tt and 2 at the other corners before the burst, while
+  every corner detects cycles 5 to 8. Both are open and listed as pending.
 
 ## Whole-channel simulation time, second look
 
