@@ -77,7 +77,7 @@ make demo     # the channel at typical: calibration, code, cal_done time, edges,
 `make test` and `make demo` install the Python packages in `requirements.txt` before they run,
 so on a fresh machine with the tools below these two commands are the whole set-up. `.ci/run`
 also installs the Debian packages and calls `make test`. `make demo` runs the centre and burst
-benches at tt, about 10 and 40 minutes on one core (the benches' times below), so it misses
+benches at tt, about 10 and 25 minutes on one core (the benches' times below), so it misses
 the 15 minutes it is meant for.
 
 ## What the project needs
