@@ -49,7 +49,7 @@ The figures come from four sources, named in the last column:
 | Listening current, uA (calib) | at most 25 at tt | 13.2 | 11.3 | 16.3 | sim |
 | Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | 0 | 0 | **1** | sim |
 | Burst cycles 5 to 8 with one edge (burst, detection run) | 4 | 4 | 4 | 4 | deck |
-| function_ok (burst, both runs) | 1 | 1 | | | sim |
+| function_ok (burst, both runs) | 1 | 1 | | 1 | sim |
 | Master lock against the slave's ideal code, % (master) | within 5 | -2.91 | +0.23 | +3.65 | master |
 | Master lock over eight tone delays at tt, % (master) | within 5 | **-2.91 to +10.50** | | | master |
 | Replica output DC, worst, mV (master) | within 100 | 4.1 | 5.3 | 3.6 | master |
