@@ -4,7 +4,6 @@ The calibrating run stops soon after cal_done. The detection run loads that code
 code_in, so it skips the search and spends its time on the idle window and the burst.
 """
 
-import os
 import sys
 import time
 from pathlib import Path
@@ -14,13 +13,6 @@ from tools import burst_post, deck, measure
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise deck.DeckError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 def timed_run(text, folder, name, minutes):
     began = time.monotonic()
     deck.run(text, folder, name, minutes=minutes)
@@ -28,10 +20,10 @@ def timed_run(text, folder, name, minutes):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    supply = float(environment("SIGNOFF_VDD"))
+    folder = Path(deck.environment("SIGNOFF_DIR"))
+    header = deck.environment("SIGNOFF_HEADER")
+    netlist = deck.environment("SIGNOFF_NETLIST")
+    supply = float(deck.environment("SIGNOFF_VDD"))
 
     # CALIBRATION RUN
     timed_run(deck.compose(ROOT / "benches/burst_cal.sp", header, netlist), folder, "burst_cal", 30)

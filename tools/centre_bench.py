@@ -5,7 +5,6 @@ with the code loaded through code_in. The DAC's output voltage must agree betwee
 which shows that both drew the same mismatch sample.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -16,23 +15,16 @@ TARGET_HZ = 250e3
 VTN_AGREEMENT_V = 1e-3
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise deck.DeckError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 def response(folder, name):
     table = measure.read_table(Path(folder, name), 2)
     return table[:, 0], table[:, 1]
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    supply = float(environment("SIGNOFF_VDD"))
+    folder = Path(deck.environment("SIGNOFF_DIR"))
+    header = deck.environment("SIGNOFF_HEADER")
+    netlist = deck.environment("SIGNOFF_NETLIST")
+    supply = float(deck.environment("SIGNOFF_VDD"))
 
     # CALIBRATION RUN
     text = deck.compose(ROOT / "benches/centre.sp", header, netlist)

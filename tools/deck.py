@@ -16,6 +16,14 @@ class DeckError(RuntimeError):
     pass
 
 
+def environment(name):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise DeckError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
 def inline(path, seen=()):
     """The deck's lines with every project .include replaced by the file's own lines."""
     path = Path(path).resolve()

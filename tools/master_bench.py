@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -23,13 +22,6 @@ EDGE = 1e-9
 TONE_DELAY = 1.5e-6
 MAX_STEP = 5e-9
 OFFSETS = (4, -4, 2, -2, 3, -1, 1, 0)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise deck.DeckError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 # SLAVE
@@ -145,10 +137,10 @@ def main():
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
     options = parser.parse_args()
 
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    supply = float(environment("SIGNOFF_VDD"))
+    folder = Path(deck.environment("SIGNOFF_DIR"))
+    header = deck.environment("SIGNOFF_HEADER")
+    netlist = deck.environment("SIGNOFF_NETLIST")
+    supply = float(deck.environment("SIGNOFF_VDD"))
 
     centres = slave_centres(folder, header, netlist)
     ideal = ideal_code(centres)
