@@ -8,7 +8,7 @@ teatunewake burst bench, second run: loaded code, idle window, then an eight-cyc
 * The run starts from its operating point at full supply with the code loaded, so the filter
 * does not ring from a power-up. The logic stands in as its loaded state, because d_cosim
 * doubled the time points under the carrier while the logic only holds code_in there.
-.param supply_start={vdd} t_release=1u tone_delay=0.3u sar_delay=7u code_in=32 code_load=1
+.param supply_start={vdd} t_release=1u tone_delay=0.3u sar_delay=6.875u code_in=32 code_load=1
 .param prf_dbm=-42 t_burst=22u
 .param rf_peak={sqrt(8 * 50 * 10 ** ((prf_dbm - 30) / 10))}
 .csparam t_stop={t_burst + 33u}

@@ -5,7 +5,7 @@ teatunewake calib bench: supply ramp, reset release, calibration, then listening
 .include ../cells/biquad.spice
 .include ../cells/cal_logic_cosim.spice
 
-.param supply_start=0 t_release=15u tone_delay=0.3u sar_delay=7u code_in=0 code_load=0
+.param supply_start=0 t_release=15u tone_delay=0.3u sar_delay=6.875u code_in=0 code_load=0
 .csparam half_supply={vdd / 2}
 .csparam t_limit={t_release + 130u}
 

@@ -6,6 +6,9 @@ vsupply vdd 0 pwl(0 {supply_start} 10u {vdd})
 iref vdd iref dc 1u
 
 * CLOCKS AND RESET
+* The logic samples clk_sar on rising edges of clk_slice. A deck sets sar_delay a quarter of the
+* slice period ahead of one of its edges (6.875 us), because with both edges at one instant the
+* sample was a race that the input buffers' delays decided.
 vslice slice_source 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 rslice slice_source clk_slice 1k
 vsar sar_source 0 pulse(0 {vdd} {sar_delay} 1n 1n 4.999u 10u)

@@ -1,7 +1,8 @@
 """Burst bench: calibrate the channel, then detect a -42 dBm burst at the code it found.
 
-The calibrating run stops soon after cal_done. The detection run loads that code through
-code_in, so it skips the search and spends its time on the idle window and the burst.
+The calibrating run holds the tuning blocks and the logic, and stops soon after cal_done. The
+detection run loads that code through code_in into the whole channel, so it skips the search and
+spends its time on the idle window and the burst.
 """
 
 import sys
@@ -26,7 +27,8 @@ def main():
     supply = float(deck.environment("SIGNOFF_VDD"))
 
     # CALIBRATION RUN
-    timed_run(deck.compose(ROOT / "benches/burst_cal.sp", header, netlist), folder, "burst_cal", 30)
+    timed_run(deck.compose(ROOT / "benches/calibrate.sp", header, netlist), folder, "burst_cal", 30)
+    Path(folder, "calibrate.dat").rename(folder / "burst_cal.dat")
     _, code, _ = burst_post.calibration(folder, supply)
 
     # DETECTION RUN

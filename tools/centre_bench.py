@@ -1,7 +1,8 @@
 """Centre bench: calibrate the channel, then take the filter's response at the code it found.
 
-d_cosim serves one analysis a run, so the response comes from a second run of the same channel
-with the code loaded through code_in. The DAC's output voltage must agree between the two runs,
+d_cosim serves one analysis a run, so the response comes from a second run, of the whole
+receiver, with the code loaded through code_in. The calibrating run holds only the tuning blocks,
+which come first in the receiver. The DAC's output voltage must agree between the two runs,
 which shows that both drew the same mismatch sample.
 """
 
@@ -27,9 +28,9 @@ def main():
     supply = float(deck.environment("SIGNOFF_VDD"))
 
     # CALIBRATION RUN
-    text = deck.compose(ROOT / "benches/centre.sp", header, netlist)
+    text = deck.compose(ROOT / "benches/calibrate.sp", header, netlist)
     deck.run(text, folder, "centre_cal", minutes=20)
-    time, (reset, done, *bits, vtn) = measure.wrdata_columns(measure.read_table(folder / "centre_cal.dat", 18), 9)
+    time, (reset, done, *bits, vtn) = measure.wrdata_columns(measure.read_table(folder / "calibrate.dat", 18), 9)
     cal_time = measure.calibration_time(time, reset, done, supply)
     code = measure.code_from_bits([bit[-1] for bit in bits], supply)
 
