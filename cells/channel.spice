@@ -49,12 +49,26 @@ xfilter vdd vss preamp_p preamp_n bandpass_p bandpass_n vtn vcm biquad
 * more than half of a calibration run's simulation time.
 xgate_slice slice_clock clk_slice cal_done vdd vss sg13g2_and2_2
 xslicer vdd vss slice_clock slice_p slice_n bit_out bit_out_n strongarm
-* The series resistors keep the StrongARM's kickback off the filter outputs, where it reached
-* about 9 mV peak to peak. A sink on slice_p sets a 0.75 mV idle threshold, so a silent
-* filter gives 0 rather than bits decided by the slicer's own kickback.
-xslice_rp bandpass_p slice_p vss rhigh w=0.5u l=31u  ; 100 kohm, pole near 6 MHz with the input pair
-xslice_rn bandpass_n slice_n vss rhigh w=0.5u l=31u  ; matches xslice_rp
-xslice_sink slice_p nbias vss vss sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.3u pd=1.3u  ; 7.5 nA, 1/133 of a bias unit
+
+* SLICER PREAMP
+* The StrongARM's input pair is off while it resets and turns on at the clock edge, which kicks
+* its gates and raises their capacitance some twenty times. Behind series resistors only a few
+* percent of the input was left at the decision, so a femtofarad more on one side outweighed the
+* threshold. The preamp keeps the kick off the filter outputs, and its 1 pF loads hold most of
+* the input through the edge.
+xslice_in_p slice_n bandpass_p slice_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; weak inversion at 1 uA, gate at vcm leaves the tail its headroom at slow_cold
+xslice_in_n slice_p bandpass_n slice_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; matches xslice_in_p
+xslice_tail slice_tail nbias vss vss sg13_lv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2 uA as two bias units
+xslice_load_p vdd slice_p vss rhigh w=0.5u l=105u  ; 340 kohm, gain 7 at tt and the StrongARM's inputs near 0.83 V
+xslice_load_n vdd slice_n vss rhigh w=0.5u l=105u  ; matches xslice_load_p
+xslice_cp slice_p vss cap_cmim w=26u l=26u  ; 1 pF against about 0.4 pF of StrongARM gate, pole near 600 kHz
+xslice_cn slice_n vss cap_cmim w=26u l=26u  ; matches xslice_cp
+
+* IDLE THRESHOLD
+* The sink pulls slice_p low, so a silent filter gives 0. Its off copy on slice_n keeps the two
+* sides' capacitance equal.
+xslice_sink slice_p nbias vss vss sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.3u pd=1.3u  ; about 20 nA at tt, 0.7 mV referred to the preamp input
+xslice_dummy slice_n vss vss vss sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.3u pd=1.3u  ; off, matches xslice_sink
 
 * WIRE LOADS
 xw1 slice_clock vss cparasitic c=20f
@@ -64,6 +78,7 @@ xw8 bandpass_p vss cparasitic c=20f
 xw9 bandpass_n vss cparasitic c=20f
 xw17 slice_p vss cparasitic c=5f
 xw18 slice_n vss cparasitic c=5f
+xw19 slice_tail vss cparasitic c=3f
 
 * CALIBRATION LOGIC
 * Placed last, so that the mismatch drawn for every analog device comes first and does not

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -64,12 +65,26 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("".join(f"osdi {model}\n" for model in models))
 
 
+def localise(text, folder):
+    """The deck with each d_cosim image copied into the folder and named from there.
+
+    ngspice lowers the case of a model's parameters, so an absolute path with capitals fails.
+    """
+    for image in sorted(set(re.findall(r'sim_args=\["([^"]+)"\]', text))):
+        source = Path(image)
+        if not source.is_file():
+            raise DeckError(f"d_cosim image {image} is missing; run make first")
+        shutil.copy(source, Path(folder, source.name))
+        text = text.replace(f'sim_args=["{image}"]', f'sim_args=["./{source.name}"]')
+    return text
+
+
 def run(text, folder, name, minutes):
     """Run one deck in the folder; any ngspice error or a time-out raises DeckError."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text(text)
+    deck.write_text(localise(text, folder))
     spiceinit(folder)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,

@@ -292,6 +292,41 @@ The adopted cut at the crossings (tone delay 0):
 - The standby current with pd high is 158 to 276 nA at the fast corners.
 - The 40-sample run of the master bench was not made (about 5.5 min a sample).
 
+### Tone-timed release of the detectors
+
+We looked at the detectors' waveforms at tt with the tone delayed by 0 and 1.5 us. At 1.5 us all
+four detectors do close their loops, so the spread comes from the square side. The release falls
+0.2 us after a tap edge, and the detector on the rising tap follows the last 6 mV of its 200 ns
+settling. It holds 9.4 to 10.1 mV above its peak, against 7.9 mV on the other tap, while the
+replica's detectors hold about 7.5 mV above theirs at both delays. A detector deck on its own
+showed two more terms: every detector jumps 7 to 8 mV within 100 ns of release, and on a
+plateau the hold keeps creeping (8.9 to 9.9 mV at tt and 14.5 to 19.4 mV at fast_hot between 2
+and 7 us after the edge), because the copy device keeps conducting with its output only 0.1 to
+0.24 V below vdd.
+
+The attempts below continue the table above. Each was run on scratch copies of the master at the
+tone delays given (us), with the master bench's own deck, code sequence and lock arithmetic,
+which reproduced the bench's figure at tt and 1.5 us to four decimals. None is adopted.
+
+| Attempt | Change | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| A3 (adopted) | | 1.5: +10.50 | 0.5: +1.16, 1.0: -0.52, 1.5: +2.85 | 1.5: no crossing, -49 mV at code 53 |
+| A5 | holds leave reset 0.35 us after the outputs | 1.5: +10.32 | | |
+| A6 | release on a tone edge, one RC delay and a dynamic phase latch | 1.5: +0.40, 1.0: +0.57, 0.5: timestep too small | | |
+| A7 | release on the first edge of the square delayed by 1.4 us (four RC stages), armed 1.3 us after det_rst | 0 to 3.5: -2.16 to -0.77 | 0.5: -4.14, 1.5: -4.31 | 0.5: +8.33, 1.5: +6.05 |
+| A8 | A7 with the outputs parked on the second edge after release | 1.5: -3.67 | | 1.5: timestep too small |
+| A9 | A7 with the ratio 1.5% higher | 1.5: -1.91 | 1.5: -3.67 | 0.5: +9.21 |
+
+- A7 cut the spread at tt from 13.4% to 1.4%, but halving the largest step moved tt at 1.5 us
+  from -2.12% to -2.54%. The arming point meets an edge of the delayed square there, and two
+  steps released one edge later. fast_hot stayed above 5%.
+- The replica's output DC stayed within 10.5 mV and the standby current near its old values.
+- The master bench at fast_hot and its worst delay (1.5 us) finds no crossing today: the
+  comparator still reads -49 mV at code 53, so the bench prints no lock figure there.
+- The bench interpolates between the two steps that bracket the crossing, and the first step
+  reads about a code high, so at tt and delay 0 the same deck gives -2.91% or -2.62% with
+  other codes tested. A fit over all eight steps would be steadier. This is not changed yet.
+
 ### Error budget of the comparison
 
 In codes at the StrongARM's input, with the slope of each corner (11.7 mV a code at tt, 34.5 at
@@ -333,6 +368,46 @@ because both pairs read the same waveform shape in step 0.
   operating point, gives 1 edge at tt and 2 at the other corners before the burst, while
   every corner detects cycles 5 to 8. Both are open and listed as pending.
 
+## Slicer without RF, third look
+
+- **At fast_hot the StrongARM decided against its threshold.** From the second clock after
+  cal_done every decision was 1, with slice_p 1.4 to 1.6 mV below slice_n (calib bench at
+  fast_hot, scratch copy saving the slicer nodes). The StrongARM's tail floats up to the gate
+  level while it resets, so its input pair is off there and turns on at the clock edge. The
+  edge pulled both gates from 0.675 to 0.255 V and raised their capacitance about twenty
+  times, so behind 100 kohm the -1.55 mV before the edge was -0.03 mV 1.3 ns after it. The
+  sink's own capacitance on slice_p outweighed what was left. An off copy of the sink on
+  slice_n turned every decision to 0 in the same deck. Kickback hysteresis was not the cause,
+  because the biquad's mean moved against the last decision (to -0.26 mV), not with it.
+- **The sink drew more than 7.5 nA.** The drop across the 100 kohm input resistor was 2.0 mV at tt,
+  2.8 mV at slow_cold and 1.3 mV at fast_hot, so the sink drew about 20, 28 and 13 nA.
+- **The detection run's idle edges came from the same weak decision.** With its gates kicked
+  to about 0.3 V the latch regenerates slowly, and the run's trapezoidal steps at reltol 1e-3
+  either held lp and ln balanced near 0.6 V through the whole phase, which leaves the NOR
+  latch as it was, or flipped the regeneration within one 0.4 ns step. At fast_hot the run
+  starts with the NOR latch balanced at its operating point (bit_out 0.72 V), and bit_out rang
+  across vdd/2 twice in the first 12 ns before it settled at 1 for the whole idle window.
+  Gear at reltol 1e-4 resolved the same deck at every clock.
+- **A preamp now drives the StrongARM** in place of the series resistors. It is an NMOS pair at
+  1 uA a side with 340 kohm rhigh loads and 1 pF on each output, and the sink and its off copy
+  sit on its outputs. At fast_hot the 1 pF holds 70% of the input 1.3 ns after the edge, and
+  the kick at the biquad outputs fell from 0.44 to 0.03 mV peak to peak. In scratch copies of
+  the detection deck (170 kohm loads at tt and slow_cold, 340 kohm at fast_hot), every
+  decision of the 22 us idle window was 0.
+
+| Figure (bench, schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| idle_edges (calib) | 0 | 0 | 0 |
+| Listening current, uA (calib) | 15.5 | 13.2 | 19.1 |
+| idle_edges (burst, detection run) | 0 | 0 | 0 |
+| cycles_ok (burst) | 4 | 4 | 4 |
+| Preamp gain at 250 kHz (scratch AC deck) | 7.1 | 8.7 | 5.0 |
+| Idle threshold at the preamp input, mV (same deck) | 0.66 | 0.63 | 0.69 |
+
+The preamp raised the listening current from 13.2 to 15.5 uA at tt. Its gain divides the
+StrongARM's own offset as referred to the band-pass output, but no mismatch run of the new
+slicer was made.
+
 ## Whole-channel simulation time, second look
 
 - **d_cosim doubled the time points under the carrier.** Over 2 us of steady carrier at tt the
@@ -358,3 +433,44 @@ because both pairs read the same waveform shape in step 0.
   reltol 1e-3, which took 2.4 times fewer points under the carrier and read the envelope 5.3%
   low (70.44 mV against 74.35 mV over 2 us of carrier at tt), so it errs toward a missed
   cycle.
+
+## Whole-channel simulation time, third look
+
+- **A kit buffer on the logic's clock input set 40% of a calibrating run's time points.** It
+  switched on every edge of clk_slice, four million a second, and each edge cost about 45 steps
+  under 1 ns at reltol 1e-4. Over the first 40 us at slow_cold the run took 10.9k points and
+  137 s with the buffer, and 6.6k points and 74 s with the d_cosim bridge reading clk_slice
+  directly. The bench's clock source is ideal, so the buffer modelled nothing the logic needs.
+- **clk_sar and clk_slice rose at the same instant,** and the logic samples clk_sar on
+  clk_slice. The input buffers' delays decided that race. Without the clock buffer, the logic
+  saw each clk_sar edge one slice period later (cal_done 82.5 us after release at slow_cold
+  instead of 82.0 us, code 31 instead of 30), and d_cosim stopped with a time reversal at
+  tt. The decks now set clk_sar 125 ns ahead of a slice edge, which gives the buffers' old
+  order without a race, and cal_done came back to 82.0 us at every corner.
+- **The calibrating run holds only the blocks that act while the filter is tuned.** The bias,
+  DAC and master form their own subcircuit (`tuning`), placed first in the receiver, so their
+  mismatch draws do not depend on what follows. The calibrating run of the centre and burst
+  benches holds `tuning` and the logic, and the response and detection runs hold the whole
+  channel. The signal path loads the bias lines and vtn only at gates during calibration.
+- **Trapezoidal integration at reltol 1e-3 was not taken for calibration.** It halved the
+  points, but at slow_cold it found code 31 where Gear at reltol 1e-4 found 30 (and 29 with the
+  whole channel and the old clock buffer), and with the tuning blocks alone it stopped with
+  "timestep too small" at the end of the supply ramp.
+
+
+The calibrating runs behind these notes (schematic, `signoff sim ... centre --samples 0` on
+scratch copies, and the centre bench's own script with the kit's mismatch header for the
+seeds). Every run shared the machine with six to eight others.
+
+| Calibrating run | tt | slow_cold | fast_hot | Time at tt |
+|---|---|---|---|---|
+| whole channel, clock buffer, Gear 1e-4, 50 ns (previous CI) | 30 | 29 | 36 | 10.5 min |
+| whole channel, clock buffer, trapezoidal 1e-3, 50 ns | 30 | 31 | 36 | 5.0 min |
+| tuning blocks, clock buffer, Gear 1e-4, 50 ns and 10 ns | | 30 and 30 | | |
+| tuning blocks, no clock buffer, skewed clk_sar, Gear 1e-4, 50 ns (adopted) | 30 | 30 | 36 | 4.1 min |
+| the adopted run at 25 ns | 30 | | | 4.1 min |
+
+At tt with mismatch seeds 1 to 4 the whole channel and the tuning blocks alone (both without
+the clock buffer and with the skewed clk_sar) found the same codes (30, 34, 30 and 29) and the
+same centres (237.341, 238.404, 238.514 and 243.156 kHz), in 8.6 to 9.6 min against 4.7 to 4.9
+min a sample.
