@@ -144,13 +144,16 @@ yet, the row says so.
      - The burst bench and the whole CI run did not fit their time.
      - serious
      - Largest steps given to every transient, the burst split into a calibrating run and a
-       detection run from the loaded code, the burst listed first.
+       detection run from the loaded code, the burst listed first. The calibrating runs of the
+       centre and burst benches hold only the bias, DAC, master and logic, and the logic's
+       clock input has no buffer.
      - bench times and the whole run's wall time in the README
    * - R16
      - The slicer toggled every 4 us after cal_done without RF.
      - serious
-     - The envelope detector's dummy gate gets the 0.5 pF of the RF side, and the slicer gets
-       series resistors and a 0.75 mV idle threshold.
+     - The envelope detector's dummy gate gets the 0.5 pF of the RF side. A preamp with 1 pF
+       loads drives the StrongARM, with the threshold sink on one output and an off copy on
+       the other.
      - ``idle_edges`` row on the calib bench (25 us after cal_done) at every corner, and
        ``idle_edges`` printed by the burst bench's detection run
    * - R17

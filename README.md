@@ -25,31 +25,31 @@ estimated wire loads) in ngspice 45, with the logic's synthesised netlist under 
 block is drawn yet, so there is no extracted figure, and the real-number model is not built yet,
 so there is no model figure.
 
-The figures come from four sources, named in the last column:
+The figures come from three sources, named in the last column:
 
-- CI: a clean-clone `.ci/run` of commit 2d3bc68, stopped after 40 minutes, once 3 corner runs
-  and 19 of the 40 mismatch samples of the centre bench had finished. At slow_cold its
-  mid-scale operating point failed; the calibrated code's response was then rerun with the
-  operating point at reltol 1e-3 (same code, same netlist), which is how the bench now runs.
-- sim: `signoff sim signoff/teatunewake.toml BENCH --corner CORNER --samples 0` on the same cells.
-- deck: the burst bench's detection deck alone at reltol 1e-3, through the bench's own compose
-  and run code with the corner's header, at the code the centre bench found.
-- master: the master bench (`signoff sim ... master`), tone delay 0, before its worst delay
-  was fixed in the bench.
+- sim: `signoff sim signoff/teatunewake.toml BENCH --corner CORNER --samples 0` on the cells of
+  this commit, on scratch copies of the tree.
+- samples: the same for the centre bench at tt with its mismatch samples, stopped once 15 of the
+  40 samples had finished. Its nominal tt run gives the tt column of the centre rows. The
+  clean-clone CI run gives all 40.
+- master: the master bench (`signoff sim ... master`), tone delay 0, on the master of this
+  commit before the slicer preamp and the calibrating run's changes, which do not touch it.
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Centre error after calibration, % (centre) | at most 5 | 3.10 | 1.56 | 2.11 | CI |
-| Calibrated code (centre) | unrailed | 30 | 29 | 36 | CI |
-| Uncalibrated centre error at code 32, % (centre) | printed | 0.76 | 2.03 | 2.44 | CI |
-| Rejection at 125 kHz, dB (centre) | at least 12 | 15.96 | 15.82 | 17.35 | CI |
-| Rejection at 500 kHz, dB (centre) | at least 12 | 17.54 | 17.81 | 16.29 | CI |
-| Centre error in mismatch samples at tt, worst, % (centre) | at most 8 | **15.13** (3 of 19 over 8) | | | CI |
+| Centre error after calibration, % (centre) | at most 5 | 3.00 | 0.31 | 2.33 | samples, sim |
+| Calibrated code (centre) | unrailed | 30 | 30 | 36 | samples, sim |
+| Uncalibrated centre error at code 32, % (centre) | printed | 0.67 | 2.09 | 2.23 | samples, sim |
+| Rejection at 125 kHz, dB (centre) | at least 12 | 15.88 | 15.85 | 17.33 | samples, sim |
+| Rejection at 500 kHz, dB (centre) | at least 12 | 17.41 | 17.44 | 16.20 | samples, sim |
+| Centre error in mismatch samples at tt, worst, % (centre) | at most 8 | **12.17** (2 of 15 over 8) | | | samples |
 | cal_done after reset release, us (calib) | at most 100 | 82.0 | 82.0 | 82.0 | sim |
-| Listening current, uA (calib) | at most 25 at tt | 13.2 | 11.3 | 16.3 | sim |
-| Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | 0 | 0 | **1** | sim |
-| Burst cycles 5 to 8 with one edge (burst, detection run) | 4 | 4 | 4 | 4 | deck |
-| function_ok (burst, both runs) | 1 | 1 | | 1 | sim |
+| Calibrated code, whole channel (calib) | unrailed | 30 | 29 | 36 | sim |
+| Listening current, uA (calib) | at most 25 at tt | 15.5 | 13.2 | 19.0 | sim |
+| Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | 0 | 0 | 0 | sim |
+| Burst cycles 5 to 8 with one edge (burst) | 4 | 4 | 4 | 4 | sim |
+| Slicer edges before the burst, detection run (burst) | printed | 0 | 0 | 0 | sim |
+| function_ok (burst, both runs) | 1 | 1 | 1 | 1 | sim |
 | Master lock against the slave's ideal code, % (master) | within 5 | -2.91 | +0.23 | +3.65 | master |
 | Master lock over eight tone delays at tt, % (master) | within 5 | **-2.91 to +10.50** | | | master |
 | Replica output DC, worst, mV (master) | within 100 | 4.1 | 5.3 | 3.6 | master |
@@ -57,11 +57,11 @@ The figures come from four sources, named in the last column:
 
 The dac, ota and detector benches' figures at the corners and crossings are in
 `doc/design_notes.md` (Corners and crossings). The frontend figures there were taken before the
-envelope detector's dummy gate got its 0.5 pF. Bold figures miss their limit.
-The master's lock moves with the tone's phase at the release of its detectors, which the
-offset storage cannot see, and that spread is what the mismatch samples show too. The
-function_ok figure at tt comes from a whole burst bench with its detection run at reltol 1e-4;
-the bench now runs it at 1e-3, which reads the envelope 5.3% low.
+envelope detector's dummy gate got its 0.5 pF. Bold figures miss their limit. The master's lock
+moves with the tone's phase at the release of its detectors, which the offset storage cannot
+see, and at fast_hot with the bench's worst delay it finds no crossing. At slow_cold the whole
+channel (calib bench) settles on code 29 and the tuning blocks alone (centre bench) on 30, on
+either side of the master bench's lock at 29.68.
 
 Rows not met, and rows whose bench is not built yet, stand in `signoff/pending` with their
 figures and reasons. CI prints that list.
@@ -76,9 +76,8 @@ make demo     # the channel at typical: calibration, code, cal_done time, edges,
 
 `make test` and `make demo` install the Python packages in `requirements.txt` before they run,
 so on a fresh machine with the tools below these two commands are the whole set-up. `.ci/run`
-also installs the Debian packages and calls `make test`. `make demo` runs the centre and burst
-benches at tt, about 10 and 25 minutes on one core (the benches' times below), so it misses
-the 15 minutes it is meant for.
+also installs the Debian packages and calls `make test`. `make demo` takes about 29 minutes on
+one core (Simulation time, below).
 
 ## What the project needs
 
@@ -91,8 +90,8 @@ the 15 minutes it is meant for.
 
 ## Simulation time
 
-Measured at tt, schematic, each with `time signoff sim ...` while two or three other runs
-shared the machine:
+Measured at tt, schematic, each with `time signoff sim ...` while six to twelve other runs
+shared the machine's eight cores:
 
 | Bench | What it runs | Time at tt |
 |---|---|---|
@@ -102,18 +101,21 @@ shared the machine:
 | frontend | AC and 8 us of RF transient | 25 s |
 | dac | biquad centre at 64 codes | 49 s |
 | master | slave AC at 64 codes, then power-up and eight decisions | 5.1 min |
-| centre | 100 us calibration, then two AC runs | 10.0 min (plan: 2 min) |
-| calib | calibration, then 26 us of listening | 13.9 min (plan: 3 min) |
-| burst | calibration, then 22 us idle and eight cycles of RF | 9.2 min and 16.2 min (plan: 20 min) |
+| centre | calibration by the tuning blocks, then two AC runs of the receiver | 4.1 min (plan: 2 min) |
+| calib | whole-channel calibration, then 26 us of listening | 11.3 min (plan: 3 min) |
+| burst | calibration by the tuning blocks, then 22 us idle and eight cycles of RF | 5.1 min and 19.4 min (plan: 20 min) |
 
-The whole-channel benches miss the plan's budgets and stand in `signoff/pending`. The burst's
-detection run took 37.6 min at reltol 1e-4 and 16.2 min at 1e-3, which the bench now uses.
+The centre and burst benches calibrate with the bias, DAC, master and logic alone, which at
+mismatch seeds 1 to 4 found the same codes and centres as the whole channel in half the time
+(`doc/design_notes.md`, Whole-channel simulation time, third look). The burst's detection run
+is the longest job, and signoff starts the burst after the centre bench's 43 runs, because it
+orders the runs by the locked rows. `make demo` runs the centre and burst benches at tt one after
+the other, about 29 minutes on one core from the times above, against the 15 minutes it is
+meant for; it was not timed on its own.
 
-A whole `signoff run` does not fit the 60 minutes planned for it. In the clean-clone CI run
-the centre bench's 43 runs came first and took about 10 minutes each, eight at a time, so they
-alone need about 55 minutes before the burst starts. The previous landing's CI took 96
-minutes.
-
+The previous landing's clean-clone CI took 86 minutes on eight cores, most of it in the centre
+bench's 43 runs at about 10 minutes each. With the times above the whole run should take about
+50 minutes; the clean-clone run of this commit had not finished when this was written.
 ## Documents
 
 - `doc/datasheet.md`: ports, operation and the measured figures.

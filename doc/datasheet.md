@@ -2,8 +2,9 @@
 
 teatunewake is an on-off-keyed wake-up receiver channel on IHP SG13G2. A square-law NMOS
 envelope detector with a matched dummy branch feeds a two-stage resistor-loaded preamp, which
-drives a Tow-Thomas band-pass biquad of ten weak-inversion OTA cells at 250 kHz. A StrongARM
-slices the band-pass output at 2 MHz. At power-up a tuning master compares the swing of a
+drives a Tow-Thomas band-pass biquad of ten weak-inversion OTA cells at 250 kHz. A StrongARM,
+behind a resistor-loaded preamp that carries a small idle threshold, slices the band-pass output
+at 2 MHz. At power-up a tuning master compares the swing of a
 replica integrator, driven by the limited calibration tone, with the swing of the tone itself,
 and a six-step successive-approximation search sets the shared tail-current DAC.
 
@@ -29,14 +30,16 @@ yet, and the real-number model is not built yet.
 ## Operation
 
 After rst_n rises, the logic synchronises clk_sar into the clk_slice domain. Each synchronised
-edge starts a step of twenty 500 ns ticks. Step 0 only settles the master at code 100000. In
-steps 1 to 6 the trial bit is set at tick 0, the detectors and coupling capacitors are reset
+edge starts a step of twenty 500 ns ticks. The master first settles for one whole clk_sar
+period. In step 0 (zero high) both detector pairs read the limited tone, and the preamplifier
+ahead of the master's StrongARM stores their held difference at ticks 16 and 17 (store high).
+In steps 1 to 6 the trial bit is set at tick 0, the detectors and coupling capacitors are reset
 during ticks 0 to 7 and track during ticks 8 to 15. From tick 16 the detectors are off and each
-pair's two hold capacitors are shorted together, so each holds the mean of its two peaks. One
+pair's two hold capacitors are shorted together, so each holds the mean of its two peaks. The
 StrongARM compares the two means at tick 17, and the trial bit is cleared if the replica's
-swing is the larger. After step 6 cal_done rises, the master is powered down and the logic's
-clock is gated. The search always ends 72 us after rst_n rises with the bench clocks (calib
-bench, every corner).
+swing is the larger. After step 6 cal_done rises, the master is powered down and the slicer's
+clock starts. The search ends 82 us after rst_n rises with the bench clocks (calib bench, every
+corner).
 
 | Calibration register | Reset value | Description |
 |---|---|---|

@@ -474,3 +474,20 @@ At tt with mismatch seeds 1 to 4 the whole channel and the tuning blocks alone (
 the clock buffer and with the skewed clk_sar) found the same codes (30, 34, 30 and 29) and the
 same centres (237.341, 238.404, 238.514 and 243.156 kHz), in 8.6 to 9.6 min against 4.7 to 4.9
 min a sample.
+
+With the slicer preamp as well, the benches gave the figures below (schematic, `signoff sim`
+at each corner with `--samples 0`, scratch copies, eight to thirteen runs on the machine).
+
+| Figure (bench) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Code, tuning blocks alone (centre) | 30 | 30 | 36 |
+| Code, whole channel (calib) | 30 | 29 | 36 |
+| idle_edges (calib) | 0 | 0 | 0 |
+| Edges before the burst, cycles_ok (burst) | 0, 4 | 0, 4 | 0, 4 |
+| Calibrating run, detection run (burst), min | 5.1, 19.4 | 5.2, about 20 | 5.3, about 20 |
+| Whole calib bench, min | 11.3 | 10.5 | 11.5 |
+
+At slow_cold the whole channel settles on code 29 and the tuning blocks alone on 30, one code
+apart, on either side of the master bench's lock at 29.68. Both give a centre within 1.6% of
+250 kHz.
+
