@@ -27,33 +27,32 @@ so there is no model figure.
 
 The figures come from three sources, named in the last column:
 
+- CI: the clean-clone `.ci/run` of commit e1965ab, which took 43.9 minutes on eight cores and
+  ended SIGNOFF OPEN, with only pending rows failing.
 - sim: `signoff sim signoff/teatunewake.toml BENCH --corner CORNER --samples 0` on the cells of
-  this commit, on scratch copies of the tree.
-- samples: the same for the centre bench at tt with its mismatch samples, stopped once 15 of the
-  40 samples had finished. Its nominal tt run gives the tt column of the centre rows. The
-  clean-clone CI run gives all 40.
-- master: the master bench (`signoff sim ... master`), tone delay 0, on the master of this
-  commit before the slicer preamp and the calibrating run's changes, which do not touch it.
+  the same commit, on scratch copies of the tree.
+- master: the master bench (`signoff sim ... master`), tone delay 0, on the same master. The
+  slicer preamp and the calibrating run's changes came after it and do not touch it.
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Centre error after calibration, % (centre) | at most 5 | 3.00 | 0.31 | 2.33 | samples, sim |
-| Calibrated code (centre) | unrailed | 30 | 30 | 36 | samples, sim |
-| Uncalibrated centre error at code 32, % (centre) | printed | 0.67 | 2.09 | 2.23 | samples, sim |
-| Rejection at 125 kHz, dB (centre) | at least 12 | 15.88 | 15.85 | 17.33 | samples, sim |
-| Rejection at 500 kHz, dB (centre) | at least 12 | 17.41 | 17.44 | 16.20 | samples, sim |
-| Centre error in mismatch samples at tt, worst, % (centre) | at most 8 | **12.17** (2 of 15 over 8) | | | samples |
-| cal_done after reset release, us (calib) | at most 100 | 82.0 | 82.0 | 82.0 | sim |
-| Calibrated code, whole channel (calib) | unrailed | 30 | 29 | 36 | sim |
-| Listening current, uA (calib) | at most 25 at tt | 15.5 | 13.2 | 19.0 | sim |
-| Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | 0 | 0 | 0 | sim |
-| Burst cycles 5 to 8 with one edge (burst) | 4 | 4 | 4 | 4 | sim |
-| Slicer edges before the burst, detection run (burst) | printed | 0 | 0 | 0 | sim |
-| function_ok (burst, both runs) | 1 | 1 | 1 | 1 | sim |
+| Centre error after calibration, % (centre) | at most 5 | 3.00 | 0.31 | 2.33 | CI |
+| Calibrated code (centre) | unrailed | 30 | 30 | 36 | CI |
+| Uncalibrated centre error at code 32, % (centre) | printed | 0.67 | 2.09 | 2.23 | CI |
+| Rejection at 125 kHz, dB (centre) | at least 12 | 15.88 | 15.85 | 17.33 | CI |
+| Rejection at 500 kHz, dB (centre) | at least 12 | 17.41 | 17.44 | 16.20 | CI |
+| Centre error in 40 mismatch samples at tt, worst, % (centre) | at most 8 | **12.17** (2 of 40 over 8) | | | CI |
+| cal_done after reset release, us (calib) | at most 100 | 82.0 | 82.0 | 82.0 | CI |
+| Calibrated code, whole channel (calib) | unrailed | 30 | 29 | 36 | CI |
+| Listening current, uA (calib) | at most 25 at tt | 15.5 | 13.2 | 19.0 | CI |
+| Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | 0 | 0 | 0 | CI |
+| Burst cycles 5 to 8 with one edge (burst) | 4 | 4 | 4 | 4 | CI |
+| Slicer edges before the burst, detection run (burst) | printed | 0 | 0 | 0 | CI |
+| function_ok (burst, both runs) | 1 | 1 | 1 | 1 | CI |
 | Master lock against the slave's ideal code, % (master) | within 5 | -2.91 | +0.23 | +3.65 | master |
 | Master lock over eight tone delays at tt, % (master) | within 5 | **-2.91 to +10.50** | | | master |
 | Replica output DC, worst, mV (master) | within 100 | 4.1 | 5.3 | 3.6 | master |
-| Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | 0 and 0 | | | sim |
+| Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | 0 and 0 | | | CI |
 
 The dac, ota and detector benches' figures at the corners and crossings are in
 `doc/design_notes.md` (Corners and crossings). The frontend figures there were taken before the
@@ -113,9 +112,11 @@ orders the runs by the locked rows. `make demo` runs the centre and burst benche
 the other, about 29 minutes on one core from the times above, against the 15 minutes it is
 meant for; it was not timed on its own.
 
-The previous landing's clean-clone CI took 86 minutes on eight cores, most of it in the centre
-bench's 43 runs at about 10 minutes each. With the times above the whole run should take about
-50 minutes; the clean-clone run of this commit had not finished when this was written.
+The clean-clone CI run of commit e1965ab took 43.9 minutes on eight cores, against 86 minutes
+for the previous landing. In it the centre bench's 43 runs were done about 23 minutes in, the
+burst bench took 18.7 to 18.8 minutes a corner (calibrating runs of 3.6 to 4.1 minutes and
+detection runs of 14.6 to 15.2 minutes), and the whole signoff run took 2625 s.
+
 ## Documents
 
 - `doc/datasheet.md`: ports, operation and the measured figures.

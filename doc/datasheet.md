@@ -52,28 +52,29 @@ corner).
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Centre error after calibration, % (centre) | at most 5 | 1.81 | **18.2** | **12.4** |
-| Centre error over 40 mismatch samples at tt, worst, % (centre) | at most 8 | **28.8** | | |
-| Uncalibrated centre error at code 32, % (centre) | printed | 0.64 | 2.17 | 2.34 |
-| Calibrated code (centre) | unrailed | 31 | 15 | 45 |
-| Rejection at 125 kHz, dB (centre) | at least 12 | 16.2 | 13.0 | 18.7 |
-| Rejection at 500 kHz, dB (centre) | at least 12 | 17.4 | 20.4 | 14.9 |
-| cal_done after reset release, us (calib) | at most 100 | 72.0 | 72.0 | 72.0 |
-| Listening current, uA (calib) | at most 25 at tt | 13.1 | 10.7 | 16.6 |
-| DAC range down from code 32, % (dac) | at least 35 | 37.8 | 37.8 | 37.4 |
-| DAC range up from code 32, % (dac) | at least 35 | 36.4 | 36.2 | 36.0 |
-| Largest step between codes, % (dac) | at most 2 | 1.91 | 1.91 | 1.87 |
-| CMFB phase margin, lower of biquad and replica loading, deg (ota) | at least 45 | 58.1 | 61.6 | 55.6 |
-| Peak detector phase margin while tracking, deg (detector) | at least 45 | 56.1 | 60.1 | 53.9 |
-| Master lock against ideal, % (master) | within 2 at tt | 1.16 | 1.51 | **16.6** |
-| Master lock spread over eight tone delays, % (master) | under 1 | **2.57** | **5.58** | **5.36** |
-| Replica output DC, mV (master) | within 100 | 4.9 | 8.2 | 2.4 |
+| Centre error after calibration, % (centre) | at most 5 | 3.00 | 0.31 | 2.33 |
+| Centre error over 40 mismatch samples at tt, worst, % (centre) | at most 8 | **12.17** (2 of 40 over 8) | | |
+| Uncalibrated centre error at code 32, % (centre) | printed | 0.67 | 2.09 | 2.23 |
+| Calibrated code (centre) | unrailed | 30 | 30 | 36 |
+| Rejection at 125 kHz, dB (centre) | at least 12 | 15.88 | 15.85 | 17.33 |
+| Rejection at 500 kHz, dB (centre) | at least 12 | 17.41 | 17.44 | 16.20 |
+| cal_done after reset release, us (calib) | at most 100 | 82.0 | 82.0 | 82.0 |
+| Listening current, uA (calib) | at most 25 at tt | 15.5 | 13.2 | 19.0 |
+| Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | 0 | 0 | 0 |
+| Burst cycles 5 to 8 with one edge at -42 dBm (burst) | 4 | 4 | 4 | 4 |
+| Master lock against the slave's ideal code, tone delay 0, % (master) | within 5 | -2.91 | +0.23 | +3.65 |
+| Master lock over eight tone delays, % (master) | within 5 | **-2.91 to +10.50** | | |
+| Replica output DC, worst, mV (master) | within 100 | 4.1 | 5.3 | 3.6 |
 | Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | 0 and 0 | | |
 
-Bold figures miss their limit. The runs behind each figure, and the times they took, are in
-the README. Every figure is from the schematic.
+Bold figures miss their limit. Every figure is from the schematic, and the README names the run
+behind each. The DAC, OTA and detector figures at the corners and crossings are in
+`doc/design_notes.md`.
 
 ## Plots
+
+Both plots were written by `tools/demo.py` from the tt runs of the centre and burst benches
+named in the README (schematic).
 
 ![Band-pass response at tt](plots/biquad_response.png)
 

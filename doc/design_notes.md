@@ -491,3 +491,7 @@ At slow_cold the whole channel settles on code 29 and the tuning blocks alone on
 apart, on either side of the master bench's lock at 29.68. Both give a centre within 1.6% of
 250 kHz.
 
+The clean-clone CI run of e1965ab took 43.9 minutes on eight cores (86 minutes before these
+changes). In it the centre bench's 43 runs were done about 23 minutes in, and the burst bench
+took 18.7 to 18.8 minutes a corner. The 40 mismatch samples of the centre bench gave a worst
+centre error of 12.17%, with 2 samples over 8% (9.87% and 12.17%).
