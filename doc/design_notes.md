@@ -452,6 +452,10 @@ slicer was made.
   mismatch draws do not depend on what follows. The calibrating run of the centre and burst
   benches holds `tuning` and the logic, and the response and detection runs hold the whole
   channel. The signal path loads the bias lines and vtn only at gates during calibration.
+- **A checkout path with capitals failed the burst and centre benches.** ngspice lowers the case
+  of a model's parameters, so d_cosim looked for the logic's image under a lower-case path and
+  found none. The command benches now copy the image into their run folder and name it from
+  there (tools/deck.py), as signoff already does for plain decks.
 - **Trapezoidal integration at reltol 1e-3 was not taken for calibration.** It halved the
   points, but at slow_cold it found code 31 where Gear at reltol 1e-4 found 30 (and 29 with the
   whole channel and the old clock buffer), and with the tuning blocks alone it stopped with
