@@ -35,7 +35,6 @@ signoff: all packages
 
 # DEMO
 demo: all packages
-	signoff sim $(CONFIG) centre --corner tt --samples 0
 	signoff sim $(CONFIG) burst --corner tt --samples 0
 	$(PYTHON) -m tools.demo
 

@@ -1,4 +1,4 @@
-"""Summarise the channel's typical-corner centre and burst runs and plot their main curves."""
+"""Take the filter's response at the burst bench's code, summarise the run and plot its main curves."""
 
 # This script generated the plots in doc/plots from the schematic runs that `make demo` starts.
 
@@ -11,10 +11,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from tools import burst_post, measure
+from tools import burst_post, deck, measure
 
 ROOT = Path(__file__).resolve().parent.parent
-CENTRE = ROOT / "build/signoff/teatunewake.sim.centre/spec/centre/tt"
 BURST = ROOT / "build/signoff/teatunewake.sim.burst/spec/burst/tt"
 PLOTS = ROOT / "doc/plots"
 SUPPLY = 1.2
@@ -22,12 +21,11 @@ SUPPLY = 1.2
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--centre", type=Path, default=CENTRE, help="run folder of the centre bench at tt")
     parser.add_argument("--burst", type=Path, default=BURST, help="run folder of the burst bench at tt")
     args = parser.parse_args(argv)
     PLOTS.mkdir(parents=True, exist_ok=True)
-    centre = plot_filter(args.centre)
     code, cal_time, idle, counts = plot_burst(args.burst)
+    centre = plot_filter(args.burst, code)
     print(f"code = {code}")
     print(f"cal_done after reset release = {cal_time * 1e6:.2f} us")
     print(f"rising edges between cal_done and the burst = {idle}")
@@ -37,9 +35,18 @@ def main(argv=None):
     return 0
 
 
-def plot_filter(folder):
-    calibrated = measure.read_table(folder / "centre_ac.dat", 2)
-    midscale = measure.read_table(folder / "centre_uncal.dat", 2)
+def response(folder, code, name):
+    """The receiver's AC response at a loaded code, run beside the burst bench's own runs."""
+    text = deck.compose(ROOT / "benches/centre_ac.sp", folder / "header.spice", folder / "cells.spice",
+                        {"code_in": code})
+    deck.run(text, folder, name, minutes=10)
+    Path(folder, "centre_ac.dat").rename(folder / f"{name}.dat")
+    return measure.read_table(folder / f"{name}.dat", 2)
+
+
+def plot_filter(folder, code):
+    calibrated = response(folder, code, "demo_ac")
+    midscale = response(folder, 32, "demo_uncal")
     centre = measure.centre_frequency(calibrated[:, 0], calibrated[:, 1])
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for table, label in ((midscale, "code 32"), (calibrated, "calibrated code")):
