@@ -108,6 +108,40 @@ def rejection(frequency, magnitude, at):
     return peak - level_at(frequency, magnitude, at)
 
 
+def _half_power(frequency, magnitude, name):
+    frequency, magnitude = _checked(frequency, magnitude, name)
+    if np.any(frequency <= 0) or np.any(magnitude <= 0):
+        raise MeasurementError(f"{name}: frequency and magnitude must be positive")
+    level = 20 * np.log10(magnitude)
+    top = int(np.argmax(level))
+    return np.log10(frequency), level, top, level[top] - 10 * math.log10(2)
+
+
+def edge_below(frequency, magnitude):
+    """The -3 dB point below the peak, interpolated linearly in dB against log frequency."""
+    scale, level, top, edge = _half_power(frequency, magnitude, "edge_below")
+    under = np.nonzero(level[:top] < edge)[0]
+    if len(under) == 0:
+        raise MeasurementError("edge_below: the response does not fall 3 dB below the peak within the sweep")
+    low = under[-1]
+    return float(10 ** np.interp(edge, level[low:low + 2], scale[low:low + 2]))
+
+
+def edge_above(frequency, magnitude):
+    """The -3 dB point above the peak, interpolated linearly in dB against log frequency."""
+    scale, level, top, edge = _half_power(frequency, magnitude, "edge_above")
+    under = np.nonzero(level[top:] < edge)[0]
+    if len(under) == 0:
+        raise MeasurementError("edge_above: the response does not fall 3 dB above the peak within the sweep")
+    high = top + under[0]
+    return float(10 ** np.interp(edge, level[high - 1:high + 1][::-1], scale[high - 1:high + 1][::-1]))
+
+
+def quality_factor(frequency, magnitude):
+    """Q of a band-pass response: its centre over its -3 dB bandwidth."""
+    return centre_frequency(frequency, magnitude) / (edge_above(frequency, magnitude) - edge_below(frequency, magnitude))
+
+
 # EDGES
 
 def rising_edges(time, voltage, threshold):

@@ -60,5 +60,27 @@ def main():
     write("burst_rf.dat", [column for signal in signals for column in (time * 1e-6, signal)])
 
 
+    # MODEL BENCH
+    # Three slave sweeps as master_ac.sp appends them, 200 points a decade from 120 kHz to 520 kHz,
+    # of a band-pass at 3 kHz a DAC unit (codes 0, 32 and 63), Q of 4.3 and peak gain 0.96.
+    frequency = 120e3 * 10 ** (np.arange(128) / 200)
+    rows = [(frequency, 0.96 * bandpass(frequency, 3e3 * (52 + code), 4.3)) for code in (0, 32, 63)]
+    write("model_sweeps.dat", [np.concatenate([row[0] for row in rows]), np.concatenate([row[1] for row in rows])])
+
+    # Slicer edges of a model run as channel_model.sv writes them, each change as two rows 1 ps
+    # apart. cal_done at 97 us, one idle edge at 100 us, the burst from 119 us with rising
+    # edges 1, 1, 1, 1, 1, 2, 1, 0 in its eight cycles, so cycles 5 to 8 hold 1, 2, 1, 0.
+    pulses = [(100.0, 100.5), (119.5, 121.5), (123.5, 125.5), (127.5, 129.5), (131.5, 133.5), (135.5, 137.5),
+              (139.5, 140.0), (140.5, 141.5), (143.5, 145.5)]
+    time = [0.0]
+    level = [0]
+    for begin, end in pulses:
+        for moment, new in ((begin, 1), (end, 0)):
+            time += [moment * 1e-6 - 1e-12, moment * 1e-6]
+            level += [1 - new, new]
+    time.append(152e-6)
+    level.append(0)
+    write("model_edges.dat", [np.array(time), np.array(level, dtype=float)])
+
 if __name__ == "__main__":
     main()

@@ -21,11 +21,12 @@ successive-approximation search in SystemVerilog. The channel runs from 1.2 V (1
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with junction areas and
-estimated wire loads) in ngspice 45, with the logic's synthesised netlist under d_cosim. No
-block is drawn yet, so there is no extracted figure, and the real-number model is not built yet,
-so there is no model figure.
+estimated wire loads) in ngspice 45, with the logic's synthesised netlist under d_cosim, except
+the model bench's, which come from the real-number model in Icarus with its parameters taken
+from the schematic at the same corner (`doc/model.md`). No block is drawn yet, so there is no
+extracted figure.
 
-The figures come from three sources, named in the last column:
+The figures come from four sources, named in the last column:
 
 - CI: the clean-clone `.ci/run` of commit e1965ab, which took 43.9 minutes on eight cores and
   ended SIGNOFF OPEN, with only pending rows failing.
@@ -33,6 +34,8 @@ The figures come from three sources, named in the last column:
   the same commit, on scratch copies of the tree.
 - master: the master bench (`signoff sim ... master`), tone delay 0, on the same master. The
   slicer preamp and the calibrating run's changes came after it and do not touch it.
+- model: `signoff sim signoff/teatunewake.toml model --corner CORNER --samples 0` on the same
+  cells, outside CI.
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -53,6 +56,9 @@ The figures come from three sources, named in the last column:
 | Master lock over eight tone delays at tt, % (master) | within 5 | **-2.91 to +10.50** | | | master |
 | Replica output DC, worst, mV (master) | within 100 | 4.1 | 5.3 | 3.6 | master |
 | Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | 0 and 0 | | | CI |
+| Calibrated centre, model against schematic, % (model) | at most 2 | 0.0084 | 0.0006 | 0.208 | model |
+| Calibrated code, model and schematic (model) | equal (no row) | 30 and 30 | 30 and 30 | 36 and 36 | model |
+| Burst cycles 5 to 8 with one edge at -50 dBm, model (model) | 4, stretch | 4 | 4 | 4 | model |
 
 The dac, ota and detector benches' figures at the corners and crossings are in
 `doc/design_notes.md` (Corners and crossings). The frontend figures there were taken before the
@@ -103,6 +109,7 @@ shared the machine's eight cores:
 | centre | calibration by the tuning blocks, then two AC runs of the receiver | 4.1 min (plan: 2 min) |
 | calib | whole-channel calibration, then 26 us of listening | 11.3 min (plan: 3 min) |
 | burst | calibration by the tuning blocks, then 22 us idle and eight cycles of RF | 5.1 min and 19.4 min (plan: 20 min) |
+| model | calibration by the tuning blocks, slave AC at 64 codes, receiver AC and noise, 6.5 us of RF, then Icarus | 5.9 min (plan: 10 min) |
 
 The centre and burst benches calibrate with the bias, DAC, master and logic alone, which at
 mismatch seeds 1 to 4 found the same codes and centres as the whole channel in half the time
@@ -122,3 +129,4 @@ detection runs of 14.6 to 15.2 minutes), and the whole signoff run took 2625 s.
 - `doc/datasheet.md`: ports, operation and the measured figures.
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each case.
 - `doc/design_notes.md`: design failures met on the way, with cause and fix.
+- `doc/model.md`: the real-number model, its parameters at the corners and its figures.

@@ -9,7 +9,8 @@ replica integrator, driven by the limited calibration tone, with the swing of th
 and a six-step successive-approximation search sets the shared tail-current DAC.
 
 Every figure here is from the schematic unless it says otherwise. Nothing is drawn or extracted
-yet, and the real-number model is not built yet.
+yet. The real-number model (`doc/model.md`) finds the same calibrated code as the schematic at
+the three corners, with its centre within 0.21%.
 
 ## Ports
 

@@ -499,3 +499,30 @@ The clean-clone CI run of e1965ab took 43.9 minutes on eight cores (86 minutes b
 changes). In it the centre bench's 43 runs were done about 23 minutes in, and the burst bench
 took 18.7 to 18.8 minutes a corner. The 40 mismatch samples of the centre bench gave a worst
 centre error of 12.17%, with 2 samples over 8% (9.87% and 12.17%).
+
+## Real-number model
+
+The model and its bench are described in `doc/model.md`. These came up while building them.
+
+- **At a 10 ns step the model's centre read 0.098% high.** The biquad's low-pass update takes
+  the new band-pass value, which keeps the loop frequency exact to second order, but the damping
+  term is taken forward and moves the peak up in proportion to the step (0.040% at 5 ns, 0.024%
+  at 2.5 ns at code 31, against the equation). The model runs at 2 ns, where the bench reads
+  0.018% and a halved step moves the centre by 0.009%.
+- **vvp carried on past a plusarg that it could not read.** The bench passed the code as
+  "30.0", vvp printed a warning and swept the biquad at code 0, and the bench then failed on a
+  peak at the end of its sweep. Codes are now passed as integers, and the bench fails on any
+  warning from Icarus.
+- **The master's offset in codes follows the corner** (-1.72 at tt, +0.87 at slow_cold, +3.65
+  at fast_hot, model bench). It is read from the same calibrating run as the transistors' code,
+  so the model's agreement on the code checks its search and threshold, not the master. The
+  master bench's lock figures (-2.91%, +0.23%, +3.65%) move the same way.
+- **With the `.noise` estimate the slicer fires on noise alone.** The band-pass output carries
+  3.80 mV rms at tt (1 kHz to 20 MHz), about 13.8 uV/sqrt(Hz) at the centre referred to the
+  biquad input, against an idle threshold of 0.66 mV. Drawn into the model, this noise gives
+  274 rising edges in 1 ms without RF at tt (275 at slow_cold, 248 at fast_hot), and three quarters of the 4 us
+  cycles hold exactly one edge, because the noise is narrow-band at the subcarrier. The -50 dBm
+  burst still gives 4 of 4. The 4-of-4 count cannot tell a burst from noise, so the sensitivity
+  search reads -72 dBm at fast_hot, where a draw failed, and passes down to its floor of
+  -100 dBm at tt and slow_cold. The noise figure was not split by device or checked by hand. This is open
+  and listed as pending.
