@@ -520,9 +520,12 @@ The model and its bench are described in `doc/model.md`. These came up while bui
 - **With the `.noise` estimate the slicer fires on noise alone.** The band-pass output carries
   3.80 mV rms at tt (1 kHz to 20 MHz), about 13.8 uV/sqrt(Hz) at the centre referred to the
   biquad input, against an idle threshold of 0.66 mV. Drawn into the model, this noise gives
-  274 rising edges in 1 ms without RF at tt (275 at slow_cold, 248 at fast_hot), and three quarters of the 4 us
-  cycles hold exactly one edge, because the noise is narrow-band at the subcarrier. The -50 dBm
-  burst still gives 4 of 4. The 4-of-4 count cannot tell a burst from noise, so the sensitivity
-  search reads -72 dBm at fast_hot, where a draw failed, and passes down to its floor of
-  -100 dBm at tt and slow_cold. The noise figure was not split by device or checked by hand. This is open
-  and listed as pending.
+  274 rising edges in 1 ms without RF at tt (275 at slow_cold, 248 at fast_hot), and three
+  quarters of the 4 us cycles hold exactly one edge, because the noise is narrow-band at the
+  subcarrier. The -50 dBm burst still gives 4 of 4. The 4-of-4 count cannot tell a burst from
+  noise, so the sensitivity search reads -72 dBm at fast_hot, where a draw failed, and passes
+  down to its floor of -100 dBm at tt and slow_cold. Nine tenths of the noise power between
+  100 kHz and 1 MHz comes from the detector's 500 kohm gate bias resistors (xrgate and
+  xrdummy, 2.5 mV rms each at the output, tt), whose thermal noise reaches the gate almost
+  whole at the subcarrier, because 0.5 pF to the pin is 1.3 Mohm there. This is open and
+  listed as pending.

@@ -74,7 +74,10 @@ that it found. Figures from `signoff sim signoff/teatunewake.toml model --corner
 
 The fast_hot difference is the misfit of the gm/C line at code 36. Codes agree at every corner,
 but the master's offset comes from the same calibrating run, so the agreement of the codes
-shows the model's search and its threshold, not an independent prediction of the master.
+shows the model's search and its threshold, not an independent prediction of the master. The
+master bench's own lock codes at tone delay 0 (29.40, 29.68 and 36.16 in
+`doc/design_notes.md`) lie within 0.24 code of the change found here less half a code (29.64,
+29.87 and 36.14).
 
 ## Step
 
@@ -105,16 +108,20 @@ The idle threshold (0.66 mV at the slicer preamp's input) lies far inside the no
 noise is narrow-band at the subcarrier, so noise alone gives one edge in three quarters of
 the 4 us cycles. The 4-of-4 count then passes on noise by chance, and the sensitivity search
 ends where a draw happens to fail (-72 dBm at fast_hot) or at its floor of -100 dBm (tt and
-slow_cold). A
-figure that means something needs a threshold above the noise or a test that holds the edges
-to the keying. The `.noise` figure itself was not split by device or checked by hand.
+slow_cold). A figure that means something needs a threshold above the noise or a test that
+holds the edges to the keying.
+
+At tt, 100 kHz to 1 MHz, nine tenths of the band-pass output's noise power comes from the
+detector's gate bias resistors (xrgate and xrdummy, 500 kohm rhigh, 2.5 mV rms each at the
+output). At the subcarrier the gate sees the resistor through 0.5 pF to a pin that is about
+100 ohm there, so nearly all of its 91 nV/sqrt(Hz) reaches the gate, and the detector and
+preamp gain it like a signal. The detector devices' own noise follows (0.75 mV rms each).
 
 ## Running it
 
 `signoff sim signoff/teatunewake.toml model --corner tt --samples 0` runs the whole bench, in
-5.4 to 6.8 minutes at a corner on one core with other runs on the machine (3.0 to 3.3 min
-of it the calibrating run). By hand, with a
-parameter file in `RUN`:
+5.4 to 6.8 minutes at a corner on one core with other runs on the machine (3.0 to 3.3 min of
+it the calibrating run). By hand, with a parameter file in `RUN`:
 
 ```
 iverilog -g2012 -gno-specify -I RUN -s channel_model -o channel_model.vvp model/*.sv rtl/cal_logic.sv \
