@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module biquad #(
-  parameter real STEP          = 10e-9,
+  parameter real STEP          = 2e-9,
   parameter real GM_C_PER_UNIT = 1.87e4,  // 1/s, integrator gm/C for one DAC unit
   parameter real QUALITY       = 4.0,
   parameter real PEAK_GAIN     = 1.0

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module preamp #(
-  parameter real STEP             = 10e-9,
+  parameter real STEP             = 2e-9,
   parameter real FIRST_GAIN       = 9.0,
   parameter real FIRST_LIMIT      = 0.8,    // V, tail current times load
   parameter real FIRST_HIGHPASS   = 7e3,    // Hz, coupling capacitor and bias resistor

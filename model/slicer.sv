@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module slicer #(
-  parameter real STEP    = 10e-9,
+  parameter real STEP    = 2e-9,
   parameter real GAIN    = 7.0,
   parameter real POLE_HZ = 600e3,
   parameter real OFFSET  = 0.0      // V at the preamp input, 1 above it
