@@ -29,6 +29,7 @@ op
 let idle = v(xreceiver.slice_p) - v(xreceiver.slice_n)
 wrdata model_receiver_op.dat idle v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 ac dec 50 100 50meg
+let driven = abs(v(preamp_in_p) - v(preamp_in_n))
 let first = abs(v(xreceiver.xpreamp.o1p) - v(xreceiver.xpreamp.o1n))
 let second = abs(v(xreceiver.preamp_p) - v(xreceiver.preamp_n))
 let bandpass = v(xreceiver.bandpass_p) - v(xreceiver.bandpass_n)
@@ -36,7 +37,7 @@ let slice = v(xreceiver.slice_p) - v(xreceiver.slice_n)
 let filtered = abs(bandpass)
 let sliced = abs(slice)
 let sense = real(slice / bandpass)
-wrdata model_receiver_ac.dat first second filtered sliced sense
+wrdata model_receiver_ac.dat driven first second filtered sliced sense
 .endc
 
 .end

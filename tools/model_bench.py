@@ -297,9 +297,13 @@ def main():
     state = measure.read_table(folder / "model_receiver_op.dat", 14)[0, 1::2]
     if measure.code_from_bits(state[1:], supply) != code:
         raise deck.DeckError("the receiver run did not carry the calibrated code")
-    frequency, (first, second, filtered, sliced, sense) = measure.wrdata_columns(
-        measure.read_table(folder / "model_receiver_ac.dat", 10), 5)
-    following = second / first
+    frequency, (driven, first, second, filtered, sliced, sense) = measure.wrdata_columns(
+        measure.read_table(folder / "model_receiver_ac.dat", 12), 6)
+    # The injection sits in series with the detector's outputs, which the preamp's input
+    # capacitance loads, so the first stage is referred to the preamp's own input nodes. The
+    # detector's pole, taken with the preamp in place, already holds that loading.
+    first_stage = first / driven
+    second_stage = second / first
     slicing = sliced / filtered
     if sense[0] <= 0:
         raise measure.MeasurementError("the slicer preamp inverts the band-pass output")
@@ -328,14 +332,14 @@ def main():
     values = {
         "DETECTOR_GAIN": detector_gain,
         "DETECTOR_POLE_HZ": 1 / (2 * math.pi * front["envelope_rise_ns"] * 1e-9),
-        "PREAMP_FIRST_GAIN": float(np.max(first)),
+        "PREAMP_FIRST_GAIN": float(np.max(first_stage)),
         "PREAMP_FIRST_LIMIT": (front["first_high"] - front["first_low"]) / 2,
-        "PREAMP_FIRST_HIGHPASS_HZ": measure.edge_below(frequency, first),
-        "PREAMP_FIRST_LOWPASS_HZ": measure.edge_above(frequency, first),
-        "PREAMP_SECOND_GAIN": float(np.max(following)),
+        "PREAMP_FIRST_HIGHPASS_HZ": measure.edge_below(frequency, first_stage),
+        "PREAMP_FIRST_LOWPASS_HZ": measure.edge_above(frequency, first_stage),
+        "PREAMP_SECOND_GAIN": float(np.max(second_stage)),
         "PREAMP_SECOND_LIMIT": (front["second_high"] - front["second_low"]) / 2,
-        "PREAMP_SECOND_HIGHPASS_HZ": measure.edge_below(frequency, following),
-        "PREAMP_SECOND_LOWPASS_HZ": measure.edge_above(frequency, following),
+        "PREAMP_SECOND_HIGHPASS_HZ": measure.edge_below(frequency, second_stage),
+        "PREAMP_SECOND_LOWPASS_HZ": measure.edge_above(frequency, second_stage),
         "BIQUAD_GM_C_PER_UNIT": gm_c_per_unit,
         "BIQUAD_QUALITY": quality,
         "BIQUAD_PEAK_GAIN": peak_gain,

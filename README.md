@@ -109,7 +109,7 @@ shared the machine's eight cores:
 | centre | calibration by the tuning blocks, then two AC runs of the receiver | 4.1 min (plan: 2 min) |
 | calib | whole-channel calibration, then 26 us of listening | 11.3 min (plan: 3 min) |
 | burst | calibration by the tuning blocks, then 22 us idle and eight cycles of RF | 5.1 min and 19.4 min (plan: 20 min) |
-| model | calibration by the tuning blocks, slave AC at 64 codes, receiver AC and noise, 6.5 us of RF, then Icarus | 5.9 min (plan: 10 min) |
+| model | calibration by the tuning blocks, slave AC at 64 codes, receiver AC and noise, 6.5 us of RF, then Icarus | 5.9 to 7.3 min (plan: 10 min) |
 
 The centre and burst benches calibrate with the bias, DAC, master and logic alone, which at
 mismatch seeds 1 to 4 found the same codes and centres as the whole channel in half the time

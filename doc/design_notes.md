@@ -513,6 +513,12 @@ The model and its bench are described in `doc/model.md`. These came up while bui
   "30.0", vvp printed a warning and swept the biquad at code 0, and the bench then failed on a
   peak at the end of its sweep. Codes are now passed as integers, and the bench fails on any
   warning from Icarus.
+- **The first stage of the preamp read a 1.18 MHz pole at tt against the 5 MHz of its design.**
+  The receiver deck injects in series with the detector's outputs, and the preamp's input
+  capacitance loads them, so the injected voltage is not the preamp's input (0.94 of it at
+  250 kHz, 0.77 at 1 MHz). The detector's pole, taken with the preamp in place, already holds
+  that loading, so the model counted it twice. Referred to the preamp's own input nodes, the
+  first stage gives 8.46 at 250 kHz (7.93 before) and a pole at 4.33 MHz.
 - **The master's offset in codes follows the corner** (-1.72 at tt, +0.87 at slow_cold, +3.65
   at fast_hot, model bench). It is read from the same calibrating run as the transistors' code,
   so the model's agreement on the code checks its search and threshold, not the master. The

@@ -41,10 +41,10 @@ run folder. The model does not build without that file.
 | `MASTER_OFFSET_CODES` | `model_cal.sp` | where the master's comparator input crosses zero between the search's last low and first high code, less the slave's ideal code | -1.72 | 0.87 | 3.65 |
 | `DETECTOR_GAIN`, V/uW | `model_frontend.sp` | envelope step at -50 dBm through the L-match, loaded by the preamp | 1.224 | 1.789 | 0.685 |
 | `DETECTOR_POLE_HZ`, MHz | `model_frontend.sp` | 63% rise time of the -42 dBm envelope step | 0.908 | 0.633 | 1.474 |
-| `PREAMP_FIRST_GAIN`, `PREAMP_SECOND_GAIN` | `model_receiver.sp` | peak of each stage's AC ratio at the calibrated code | 8.20, 2.71 | 10.46, 3.59 | 5.74, 1.81 |
+| `PREAMP_FIRST_GAIN`, `PREAMP_SECOND_GAIN` | `model_receiver.sp` | peak of each stage's AC ratio at the calibrated code, the first from the preamp's own input nodes | 8.49, 2.71 | 10.82, 3.59 | 5.96, 1.81 |
 | `PREAMP_FIRST_LIMIT`, `PREAMP_SECOND_LIMIT`, mV | `model_frontend.sp` | half the output swing for a 0.3 V step either way | 834, 213 | 811, 246 | 651, 163 |
-| high-pass of each stage, kHz | `model_receiver.sp` | -3 dB below the peak | 5.64, 5.79 | 3.70, 3.79 | 9.54, 9.77 |
-| low-pass of each stage, MHz | `model_receiver.sp` | -3 dB above the peak | 1.18, 3.13 | 0.82, 2.21 | 1.90, 4.78 |
+| high-pass of each stage, kHz | `model_receiver.sp` | -3 dB below the peak | 5.87, 5.79 | 3.84, 3.79 | 9.95, 9.77 |
+| low-pass of each stage, MHz | `model_receiver.sp` | -3 dB above the peak | 4.33, 3.13 | 3.43, 2.21 | 6.02, 4.78 |
 | `SLICER_GAIN`, `SLICER_POLE_HZ` (kHz) | `model_receiver.sp` | slicer preamp ratio at 100 Hz and its -3 dB point | 7.69, 574 | 10.16, 414 | 5.19, 874 |
 | `SLICER_OFFSET`, mV | `model_receiver.sp` | operating-point difference of the slicer preamp outputs over its gain | 0.660 | 0.638 | 0.695 |
 | `NOISE_FILTER_INPUT`, uV/sqrt(Hz) | `model_noise.sp` | band-pass output noise density at the centre over the biquad's gain there | 13.8 | 30.0 | 4.21 |
@@ -120,7 +120,7 @@ preamp gain it like a signal. The detector devices' own noise follows (0.75 mV r
 ## Running it
 
 `signoff sim signoff/teatunewake.toml model --corner tt --samples 0` runs the whole bench, in
-5.4 to 6.8 minutes at a corner on one core with other runs on the machine (3.0 to 3.3 min of
+5.4 to 7.3 minutes at a corner on one core with other runs on the machine (3.0 to 4.1 min of
 it the calibrating run). By hand, with a parameter file in `RUN`:
 
 ```
