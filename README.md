@@ -79,6 +79,14 @@ make test     # everything CI runs: pytest, the Icarus logic bench, then signoff
 make demo     # the channel at typical: calibration, code, cal_done time, edges, two plots
 ```
 
+`flow/flow.sh` takes cal_logic through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, platform
+ihp-sg13g2) from synthesis to routing on two cores, into `build/flow/` or the folder given as its
+argument. Its config is `flow/config.mk` and its constraints `flow/cal_logic.sdc`. The `flow` bench
+(`signoff sim signoff/teatunewake.toml flow --samples 0`) runs it and reads the worst slack over the
+slow and fast corners and the routing DRC and antenna counts from the flow's reports. The channel
+still runs the Yosys netlist (`build/logic/cal_logic_syn.v`) under d_cosim. The routed netlist
+(`6_final.v`) passes the logic testbench, but it is not built into the image.
+
 `make test` and `make demo` install the Python packages in `requirements.txt` before they run,
 so on a fresh machine with the tools below these two commands are the whole set-up. `.ci/run`
 also installs the Debian packages and calls `make test`. `make demo` takes about 29 minutes on
@@ -91,6 +99,7 @@ one core (Simulation time, below).
   that everything that failed stands in `signoff/pending`.
 - ngspice 45 with XSPICE d_cosim for Icarus (`ivlng`), Icarus Verilog 13, Yosys with
   read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- OpenROAD-flow-scripts with OpenROAD and KLayout under `$FLOW_HOME`, for the flow bench.
 - Python 3 with the packages in `requirements.txt`.
 
 ## Simulation time
@@ -101,6 +110,7 @@ shared the machine's eight cores:
 | Bench | What it runs | Time at tt |
 |---|---|---|
 | logic | Icarus testbench on the RTL and the gate netlist | under 1 s |
+| flow | OpenROAD flow of cal_logic, synthesis to routing, two cores (no corner) | 1.5 min |
 | ota | CMFB loop gain in two loadings | 1.6 s |
 | detector | peak detector loop gain | 1 s |
 | frontend | AC and 8 us of RF transient | 25 s |
