@@ -49,7 +49,20 @@ xrholdn holdmid repn 0 rhigh w=0.5u l=2160u
 
 .control
 set num_threads=1
-save cellp loadp rep1p repp
+save cellp celln loadp rep1p rep1n repp vcm
+
+* OUTPUT COMMON MODE
+* A loop of the wrong sign still shows a margin around the operating point it rails at, so the
+* outputs' distance from vcm is a figure of its own.
+op
+let error_biquad = abs((v(cellp) + v(celln)) / 2 - v(vcm))
+let error_replica = abs((v(rep1p) + v(rep1n)) / 2 - v(vcm))
+let error_mv = 1e3 * error_biquad
+if error_replica > error_biquad
+  let error_mv = 1e3 * error_replica
+end
+echo "cm_error_mv = $&error_mv"
+
 ac dec 100 1k 100meg
 
 * LOOP GAINS
