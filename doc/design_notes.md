@@ -290,7 +290,30 @@ The adopted cut at the crossings (tone delay 0):
   -2.9055% to -2.9181%, so the figure is converged (R18).
 - The replica's output DC stays within 6 mV everywhere, far inside R2's 100 mV.
 - The standby current with pd high is 158 to 276 nA at the fast corners.
-- The 40-sample run of the master bench was not made (about 5.5 min a sample).
+- The 40-sample run of the master bench at tt is below (Master bench in mismatch).
+
+### Master bench in mismatch
+
+We ran the master bench at tt in 40 samples of the kit's mismatch (`signoff sim ... master
+--corner tt --samples 40` with a scratch row on lock_error_pct, schematic with the estimated
+wire loads of commit aae4ce1, the bench's own tone delay of 1.5 us, five runs at a time, 85
+minutes). Every sample locked.
+
+| Figure | Mean | Sigma | Range |
+|---|---|---|---|
+| lock_error_pct | +9.50% | 3.77% | +1.53% to +15.53% |
+| Lock against the slave's ideal code, codes | +8.06 | 3.23 | +1.37 to +13.92 |
+| Replica output DC over the eight steps, mV | -12.2 | 56.2 | -137.5 to +128.9 |
+| Slope at the comparator, mV a code | | 41.3 | 10.3 to 175 |
+
+- The mean sits near the nominal figure at this delay (+10.50%), so mismatch adds about 3.8%
+  rms around the phase term and does not explain the spread on its own. 33 of 40 samples lie
+  outside the master's own 5%, mostly because of the phase term.
+- The replica's output DC passes R2's 100 mV in 3 of 40 samples (worst 137.5 mV), against
+  under 6 mV without mismatch. Its hold resistors set the DC gain, and the replica otas' input
+  offsets ride on it.
+- The split of the sigma between the detectors and comparator, the replica against the slave,
+  and the divider, with mismatch on one group at a time, was not run.
 
 ### Tone-timed release of the detectors
 
