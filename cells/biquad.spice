@@ -35,12 +35,10 @@ xclp lowp vss cap_cmim w=56u l=56u  ; matches xcbp
 xcln lown vss cap_cmim w=56u l=56u  ; matches xcbp
 
 * WIRE LOADS
-* The ota cell carries no wire loads, because the master draws it and LVS takes no ideal
-* element. The 5 fF of each ota's own output wiring is counted here on the nets it drives.
-xw1 outp vss cparasitic c=50f
-xw2 outn vss cparasitic c=50f
-xw3 lowp vss cparasitic c=40f
-xw4 lown vss cparasitic c=40f
+xw1 outp vss cparasitic c=20f
+xw2 outn vss cparasitic c=20f
+xw3 lowp vss cparasitic c=20f
+xw4 lown vss cparasitic c=20f
 xw5 ginp vss cparasitic c=5f
 xw6 ginn vss cparasitic c=5f
 

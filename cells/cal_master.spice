@@ -216,4 +216,41 @@ xmcdp2 spare pd sparem vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u p
 xmcdn1 spare dec_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u  ; as xmcn1
 xmcdn2 spare pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u  ; as xmcn2
 
+* WIRE LOADS
+xw1 tone vss cparasitic c=10f
+xw2 sq_p vss cparasitic c=10f
+xw3 sq_n vss cparasitic c=10f
+xw4 in_p vss cparasitic c=10f
+xw5 in_n vss cparasitic c=10f
+xw6 rep_p vss cparasitic c=20f
+xw7 rep_n vss cparasitic c=20f
+xw8 hs_p vss cparasitic c=10f
+xw9 hs_n vss cparasitic c=10f
+xw10 hr_p vss cparasitic c=10f
+xw11 hr_n vss cparasitic c=10f
+xw12 vref vss cparasitic c=20f
+xw13 vtl vss cparasitic c=20f
+xw14 first_p vss cparasitic c=5f
+xw15 first_n vss cparasitic c=5f
+xw21 tap_p vss cparasitic c=5f
+xw22 tap_n vss cparasitic c=5f
+xw23 cz_p vss cparasitic c=5f
+xw24 cz_n vss cparasitic c=5f
+xw25 dr_p vss cparasitic c=5f
+xw26 dr_n vss cparasitic c=5f
+xw27 ds_p vss cparasitic c=5f
+xw28 ds_n vss cparasitic c=5f
+xw29 amp1_p vss cparasitic c=5f
+xw30 amp1_n vss cparasitic c=5f
+xw31 st_p vss cparasitic c=5f
+xw32 st_n vss cparasitic c=5f
+xw33 cmp_p vss cparasitic c=10f
+xw34 cmp_n vss cparasitic c=10f
+xw35 lev_a vss cparasitic c=3f
+xw36 lev_b vss cparasitic c=3f
+xw16 cs_p vss cparasitic c=5f
+xw17 cs_n vss cparasitic c=5f
+xw18 cr_p vss cparasitic c=5f
+xw19 cr_n vss cparasitic c=5f
+
 .ends cal_master

@@ -79,8 +79,6 @@ xw9 bandpass_n vss cparasitic c=20f
 xw17 slice_p vss cparasitic c=5f
 xw18 slice_n vss cparasitic c=5f
 xw19 slice_tail vss cparasitic c=3f
-xw20 bit_out vss cparasitic c=2f
-xw21 bit_out_n vss cparasitic c=2f
 
 * CALIBRATION LOGIC
 * Placed last, so that the mismatch drawn for every analog device comes first and does not

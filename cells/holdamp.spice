@@ -15,4 +15,9 @@ xmt tail pbias vdd vdd sg13_lv_pmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.7u pd=8
 xrlp outp vss vss rhigh w=1u l=155u  ; 220 kohm, gain near 12 with 0.44 V across it
 xrln outn vss vss rhigh w=1u l=155u  ; matches xrlp
 
+* WIRE LOADS
+xw1 outp vss cparasitic c=5f
+xw2 outn vss cparasitic c=5f
+xw3 tail vss cparasitic c=3f
+
 .ends holdamp

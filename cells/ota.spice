@@ -40,4 +40,12 @@ xmta tcma vtn vss vss sg13_lv_nmos w=1u l=20u as=0.5p ad=0.5p ps=3u pd=3u  ; hal
 xmtb tcmb vtn vss vss sg13_lv_nmos w=1u l=20u as=0.5p ad=0.5p ps=3u pd=3u  ; half a vtn unit
 xmd pcm pcm vdd vdd sg13_lv_pmos w=1u l=3u as=0.5p ad=0.5p ps=3u pd=3u  ; half of each load at half its current
 
+* WIRE LOADS
+xw1 outp vss cparasitic c=5f
+xw2 outn vss cparasitic c=5f
+xw3 foldp vss cparasitic c=2f
+xw4 foldn vss cparasitic c=2f
+xw5 tail vss cparasitic c=2f
+xw6 pcm vss cparasitic c=3f
+
 .ends ota

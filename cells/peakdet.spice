@@ -29,4 +29,13 @@ xch hold vss cap_cmim w=25.7u l=25.7u  ; 1 pF, sets the loop crossover with the 
 xmrst hold rst vref vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.7u pd=2.7u  ; settles 1 pF within the reset, long so it does not leak at 85 C
 xmpark out parkb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u  ; parks the output at vdd so the copy stays off
 
+* WIRE LOADS
+xw1 in vss cparasitic c=5f
+xw2 hold vss cparasitic c=10f
+xw3 out vss cparasitic c=3f
+xw4 d1 vss cparasitic c=2f
+xw5 d2 vss cparasitic c=2f
+xw6 n3 vss cparasitic c=2f
+xw7 tail vss cparasitic c=2f
+
 .ends peakdet

@@ -39,4 +39,15 @@ XM20 outn outp mn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7
 XM21 outn lpb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u   ; mirror of XM17
 XM22 outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u   ; mirror of XM18
 
+* WIRE LOADS
+Xw1 lp vss cparasitic c=3f
+Xw2 ln vss cparasitic c=3f
+Xw3 sp vss cparasitic c=2f
+Xw4 sn vss cparasitic c=2f
+Xw5 tail vss cparasitic c=3f
+Xw6 lpb vss cparasitic c=1f
+Xw7 lnb vss cparasitic c=1f
+Xw8 outp vss cparasitic c=2f
+Xw9 outn vss cparasitic c=2f
+
 .ends strongarm

@@ -558,3 +558,23 @@ The model and its bench are described in `doc/model.md`. These came up while bui
   xrdummy, 2.5 mV rms each at the output, tt), whose thermal noise reaches the gate almost
   whole at the subcarrier, because 0.5 pF to the pin is 1.3 Mohm there. This is open and
   listed as pending.
+
+## Tuning master drawn
+
+The master is drawn by `layout/cal_master.py` on klayout.db with the kit's PCells, and its leaf
+cells (ota, peakdet, holdamp, strongarm) by `layout/blocks.py`. Figures here are from
+`signoff run signoff/cal_master.toml` and the master bench on scratch copies.
+
+- **LVS refuses the schematic's wire loads.** The `cparasitic` estimates in the master and
+  its leaf cells count as ideal elements. We first removed them from the cells, and the demo's
+  calibration at tt (schematic) then settled on code 27 and 233.7 kHz, against code 30 and
+  242.5 kHz with them. The master's lock moves by three codes with a few tens of femtofarads
+  spread over its nodes, so the schematic keeps its estimates, and LVS compares the layout
+  with `build/lvs/cal_master.spice`, which `tools/lvs_netlist.py` writes from the same cells
+  without the `cparasitic` lines.
+- **The first extracted master did not lock.** The comparator's input stayed between -230 and
+  -570 mV over codes 27 to 51 at tt, and with every extracted wiring capacitor removed by hand
+  it crossed near code 28. The wiring on the two sides of the sensitive pairs differed by 8 to
+  26 fF (ds_p 53 fF against ds_n 37 fF, rep_p 146 fF against rep_n 120 fF), and each detector
+  input sees its signal through 150 fF. The pairs are now routed as mirror images with
+  equalising stubs.
