@@ -74,10 +74,15 @@ figures and reasons. CI prints that list.
 ## Commands
 
 ```
-make          # synthesise cal_logic, write its kit-cell netlist and its d_cosim image
-make test     # everything CI runs: pytest, the Icarus logic bench, then signoff run, whole
+make          # synthesise cal_logic, build its d_cosim image, draw the master, write its LVS netlist
+make test     # everything CI runs: pytest, then signoff run on both configurations, whole
 make demo     # the channel at typical: calibration, code, cal_done time, edges, two plots
 ```
+
+`signoff/teatunewake.toml` holds the channel's benches, rows and planted faults, and simulates
+every block from its schematic. `signoff/cal_master.toml` holds the drawn tuning master: DRC,
+LVS, extraction, and the master bench on the extracted netlist. `make test` runs both and prints
+the pending list.
 
 `flow/flow.sh` takes cal_logic through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, platform
 ihp-sg13g2) from synthesis to routing on two cores, into `build/flow/` or the folder given as its
@@ -89,8 +94,10 @@ still runs the Yosys netlist (`build/logic/cal_logic_syn.v`) under d_cosim. The 
 
 `make test` and `make demo` install the Python packages in `requirements.txt` before they run,
 so on a fresh machine with the tools below these two commands are the whole set-up. `.ci/run`
-also installs the Debian packages and calls `make test`. `make demo` takes about 29 minutes on
-one core (Simulation time, below).
+also installs the Debian packages and calls `make test`. `make demo` runs the burst bench at tt,
+whose own calibrating run gives the code, then takes the filter's response at that code. It
+took 20.3 minutes on one core (1217 s of `make demo` in a fresh clone, with one other run on the
+machine), against the 15 minutes it is meant for.
 
 ## What the project needs
 
@@ -100,6 +107,8 @@ one core (Simulation time, below).
 - ngspice 45 with XSPICE d_cosim for Icarus (`ivlng`), Icarus Verilog 13, Yosys with
   read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`.
 - OpenROAD-flow-scripts with OpenROAD and KLayout under `$FLOW_HOME`, for the flow bench.
+- KLayout (`klayout`, and the klayout module in `$PYTHON_EXE` for the layout plot), Magic and
+  Netgen, which signoff runs for DRC, LVS and extraction.
 - Python 3 with the packages in `requirements.txt`.
 
 ## Simulation time
@@ -125,9 +134,7 @@ The centre and burst benches calibrate with the bias, DAC, master and logic alon
 mismatch seeds 1 to 4 found the same codes and centres as the whole channel in half the time
 (`doc/design_notes.md`, Whole-channel simulation time, third look). The burst's detection run
 is the longest job, and signoff starts the burst after the centre bench's 43 runs, because it
-orders the runs by the locked rows. `make demo` runs the centre and burst benches at tt one after
-the other, about 29 minutes on one core from the times above, against the 15 minutes it is
-meant for; it was not timed on its own.
+orders the runs by the locked rows.
 
 The clean-clone CI run of commit e1965ab took 43.9 minutes on eight cores, against 86 minutes
 for the previous landing. In it the centre bench's 43 runs were done about 23 minutes in, the

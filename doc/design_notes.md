@@ -577,4 +577,16 @@ cells (ota, peakdet, holdamp, strongarm) by `layout/blocks.py`. Figures here are
   it crossed near code 28. The wiring on the two sides of the sensitive pairs differed by 8 to
   26 fF (ds_p 53 fF against ds_n 37 fF, rep_p 146 fF against rep_n 120 fF), and each detector
   input sees its signal through 150 fF. The pairs are now routed as mirror images with
-  equalising stubs.
+  equalising stubs, and every pair agrees within 0.16 fF.
+- **The balanced master still does not lock.** At tt the comparator's input stays near -0.79 V
+  at every code from 27 to 35. Removing the extracted capacitors of the hold and detector nodes,
+  or of the storage and comparator nodes, left it there, so the imbalance was not the cause. We
+  ran the master bench's first search run to 60 us on the extracted netlist and on the
+  schematic (scratch decks with more nodes saved). After share in step 1 the schematic's holds
+  read 511.9 mV on the square side and 510.6 mV on the replica side, while the extracted ones
+  read 523.3 mV and 493.6 mV. The replica's differential swing is about 15% smaller (peaks of
+  -78 and +71 mV against -82 and +94 mV), because its outputs carry 140 fF of wiring against
+  the schematic's 20 fF estimate on 1 pF, and the hold nodes carry 95 fF against 10 fF, which
+  moves the detectors' overshoot on the square's plateau and the triangle's cusp by different
+  amounts. The held difference of about 30 mV is some twenty times a code. The next cut takes
+  the wiring into C_r and raises the schematic's estimates to the extracted values.
