@@ -23,8 +23,9 @@ successive-approximation search in SystemVerilog. The channel runs from 1.2 V (1
 Every figure below comes from the schematic (hand-written SPICE with junction areas and
 estimated wire loads) in ngspice 45, with the logic's synthesised netlist under d_cosim, except
 the model bench's, which come from the real-number model in Icarus with its parameters taken
-from the schematic at the same corner (`doc/model.md`). No block is drawn yet, so there is no
-extracted figure.
+from the schematic at the same corner (`doc/model.md`). The tuning master is drawn
+(`layout/`), with no DRC error and an LVS match, but its extracted netlist does not lock yet, so
+the channel's benches still simulate its schematic (`doc/design_notes.md`, Tuning master drawn).
 
 The figures come from four sources, named in the last column:
 
