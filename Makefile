@@ -5,7 +5,7 @@ CONFIG := signoff/teatunewake.toml
 MASTER_CONFIG := signoff/cal_master.toml
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout packages test pytest signoff demo clean
+.PHONY: all layout packages test pytest signoff demo model-sweep clean
 
 all: $(LOGIC)/cal_logic_syn.v $(LOGIC)/cal_logic.spice $(LOGIC)/cal_logic_cosim.vvp layout
 
@@ -57,6 +57,14 @@ signoff: all packages
 demo: all packages
 	signoff sim $(CONFIG) burst --corner tt --samples 0
 	$(PYTHON) -m tools.demo
+
+# MODEL SWEEPS
+# Too long for CI. The model bench runs at the three corners first, unless RUNS names an out
+# folder that already holds them (build/signoff/teatunewake after a CI build).
+SWEEP_JOBS ?= 3
+
+model-sweep: all packages
+	$(PYTHON) -m tools.model_sweep --jobs $(SWEEP_JOBS) $(if $(RUNS),--runs $(RUNS))
 
 clean:
 	rm -rf build

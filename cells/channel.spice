@@ -56,8 +56,8 @@ xslicer vdd vss slice_clock slice_p slice_n bit_out bit_out_n strongarm
 * percent of the input was left at the decision, so a femtofarad more on one side outweighed the
 * threshold. The preamp keeps the kick off the filter outputs, and its 1 pF loads hold most of
 * the input through the edge.
-xslice_in_p slice_n bandpass_p slice_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; weak inversion at 1 uA, gate at vcm leaves the tail its headroom at slow_cold
-xslice_in_n slice_p bandpass_n slice_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; matches xslice_in_p
+xslice_in_p slice_n slice_gate_p slice_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; weak inversion at 1 uA, gate at vcm leaves the tail its headroom at slow_cold
+xslice_in_n slice_p slice_gate_n slice_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; matches xslice_in_p
 xslice_tail slice_tail nbias vss vss sg13_lv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2 uA as two bias units
 xslice_load_p vdd slice_p vss rhigh w=0.5u l=105u  ; 340 kohm, gain 7 at tt and the StrongARM's inputs near 0.83 V
 xslice_load_n vdd slice_n vss rhigh w=0.5u l=105u  ; matches xslice_load_p
@@ -65,10 +65,15 @@ xslice_cp slice_p vss cap_cmim w=26u l=26u  ; 1 pF against about 0.4 pF of Stron
 xslice_cn slice_n vss cap_cmim w=26u l=26u  ; matches xslice_cp
 
 * IDLE THRESHOLD
-* The sink pulls slice_p low, so a silent filter gives 0. Its off copy on slice_n keeps the two
-* sides' capacitance equal.
-xslice_sink slice_p nbias vss vss sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.3u pd=1.3u  ; about 20 nA at tt, 0.7 mV referred to the preamp input
-xslice_dummy slice_n vss vss vss sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.3u pd=1.3u  ; off, matches xslice_sink
+* The sink draws its current from bandpass_p through xslice_drop_p, so xslice_in_p sees the
+* band-pass output less a fixed drop on rhigh and a silent filter gives 0. The drop follows the
+* rhigh loads of the preamp stages, as the band-pass noise does. It is held to 25 mV at
+* slow_cold, because there the OTAs limit the band-pass output to about 48 mV at -42 dBm. The
+* off copies on the n side keep the two gates' loads equal.
+xslice_drop_p bandpass_p slice_gate_p vss rhigh w=0.5u l=275u  ; 0.9 Mohm, 18 mV at tt, 25 mV at slow_cold, 11 mV at fast_hot
+xslice_drop_n bandpass_n slice_gate_n vss rhigh w=0.5u l=275u  ; matches xslice_drop_p, carries no current
+xslice_sink slice_gate_p nbias vss vss sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.3u pd=1.3u  ; 20 nA within 4% at every corner
+xslice_dummy slice_gate_n vss vss vss sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.3u pd=1.3u  ; off, matches xslice_sink
 
 * WIRE LOADS
 xw1 slice_clock vss cparasitic c=20f
@@ -79,6 +84,8 @@ xw9 bandpass_n vss cparasitic c=20f
 xw17 slice_p vss cparasitic c=5f
 xw18 slice_n vss cparasitic c=5f
 xw19 slice_tail vss cparasitic c=3f
+xw20 slice_gate_p vss cparasitic c=3f
+xw21 slice_gate_n vss cparasitic c=3f
 
 * CALIBRATION LOGIC
 * Placed last, so that the mismatch drawn for every analog device comes first and does not

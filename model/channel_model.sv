@@ -190,6 +190,8 @@ module channel_model;
   // SEQUENCE
   // +rf_dbm sets the burst level, and +quiet leaves the carrier off. +idle_us is the wait from
   // cal_done to the burst, 22 us as in burst_rf.sp unless given. +noise_seed turns the noise on.
+  // +master_offset_shift (codes) and +slicer_offset_shift_mv are read by the master and the
+  // slicer themselves and add to their compiled offsets.
   real   rf_dbm, idle_us, done_time;
   string edges_name;
 

@@ -16,14 +16,16 @@ module slicer #(
   localparam real SETTLE = 1.0 - $exp(-2.0 * 3.14159265358979 * POLE_HZ * STEP);
 
   real amplified;
+  real shift = 0.0;                 // mV added to OFFSET by +slicer_offset_shift_mv
 
   initial begin
     amplified = 0.0;
     bit_out   = 1'b0;
+    void'($value$plusargs("slicer_offset_shift_mv=%f", shift));
   end
 
   always @(posedge tick)
-    amplified <= amplified + SETTLE * (GAIN * (in - OFFSET) - amplified);
+    amplified <= amplified + SETTLE * (GAIN * (in - OFFSET - 1e-3 * shift) - amplified);
 
   // The NOR latch holds the last decision between clock edges.
   always @(posedge clock)

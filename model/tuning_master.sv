@@ -17,9 +17,12 @@ module tuning_master #(
   // The replica, detectors and stored offsets come down to one threshold on the code, so the
   // whole offset is carried as codes.
   logic decision = 1'b0;
+  real  shift = 0.0;                      // codes added to OFFSET_CODES by +master_offset_shift
+
+  initial void'($value$plusargs("master_offset_shift=%f", shift));
 
   always @(posedge strobe)
-    decision <= (52.0 + code - OFFSET_CODES) * GM_C_PER_UNIT > TONE_OMEGA;
+    decision <= (52.0 + code - OFFSET_CODES - shift) * GM_C_PER_UNIT > TONE_OMEGA;
 
   assign cmp = decision && !power_down;
 

@@ -130,6 +130,13 @@ def test_burst_known_answer():
     assert found["model_code"] == 31
 
 
+def test_burst_without_a_slicer_edge():
+    found = model_bench.read_burst(PRINTOUT, CASES / "model_sweep_no_edges.dat")
+    assert found["counts"] == [0] * 8
+    assert found["cycles_ok"] == 0
+    assert found["idle_edges"] == 0
+
+
 @pytest.mark.parametrize("text", [
     PRINTOUT.replace("model_code = 31\n", ""),
     PRINTOUT.replace("model_code = 31", "model_code = x"),

@@ -179,13 +179,20 @@ def build(folder, top, step, name):
     return f"{name}.vvp"
 
 
+def slicer_edges(path):
+    """Rising edges of bit_out from an edges file; a file that holds only its first and last point has none."""
+    table = measure.read_table(path, 2)
+    if len(table) < 3:
+        return []
+    return measure.rising_edges(table[:, 0], table[:, 1], 0.5)
+
+
 def read_burst(text, edges_path):
     """Figures of a model run from its printout and its slicer edges, with the edges by cycle."""
     found = figures(text, ["model_code", "model_cal_time_us", "model_cal_done_us", "model_burst_start_us",
                            "model_envelope_peak_mv", "model_preamp_peak_mv", "model_bandpass_peak_mv",
                            "model_idle_bandpass_rms_mv"])
-    table = measure.read_table(edges_path, 2)
-    edges = measure.rising_edges(table[:, 0], table[:, 1], 0.5)
+    edges = slicer_edges(edges_path)
     start = found["model_burst_start_us"] * 1e-6
     found["counts"] = measure.edges_per_cycle(edges, start, PERIOD_S, CYCLES)
     found["cycles_ok"] = measure.cycles_ok(found["counts"])
@@ -221,11 +228,10 @@ def sensitivity(folder, image):
 
 def single_edge_share(edges_path, start, stop):
     """Per cent of the whole subcarrier cycles from start to stop that hold exactly one rising edge."""
-    table = measure.read_table(edges_path, 2)
     cycles = int((stop - start) // PERIOD_S)
     if cycles < 1:
         raise measure.MeasurementError("single_edge_share: the window holds no whole cycle")
-    counts = measure.edges_per_cycle(measure.rising_edges(table[:, 0], table[:, 1], 0.5), start, PERIOD_S, cycles)
+    counts = measure.edges_per_cycle(slicer_edges(edges_path), start, PERIOD_S, cycles)
     return 100 * sum(1 for count in counts if count == 1) / cycles
 
 

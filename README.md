@@ -78,6 +78,7 @@ figures and reasons. CI prints that list.
 make          # synthesise cal_logic, build its d_cosim image, draw the master, write its LVS netlist
 make test     # everything CI runs: pytest, then signoff run on both configurations, whole
 make demo     # the channel at typical: calibration, code, cal_done time, edges, two plots
+make model-sweep  # the model's long sweeps at three corners and 40 mismatch samples (doc/model_sweep.md)
 ```
 
 `signoff/teatunewake.toml` holds the channel's benches, rows and planted faults, and simulates

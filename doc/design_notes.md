@@ -590,3 +590,86 @@ cells (ota, peakdet, holdamp, strongarm) by `layout/blocks.py`. Figures here are
   moves the detectors' overshoot on the square's plateau and the triangle's cusp by different
   amounts. The held difference of about 30 mV is some twenty times a code. The next cut takes
   the wiring into C_r and raises the schematic's estimates to the extracted values.
+
+### Attempts on the extracted master
+
+The runs below start from the drawn master of commit fa80b6e, extracted by `signoff extract
+signoff/cal_master.toml cal_master`. Each debug run is the master bench's first search run
+(tt, tone delay 1.5 us, step 0 then codes 28 and 36, ideal code 31.86) cut off after the second
+strobe, on a scratch copy. We read the held difference d (square side less replica side, after
+share) and the comparator's input before each strobe. Wiring capacitors were removed from the
+extracted netlist by net group to find which of them moves the lock.
+
+| Run (extracted unless marked) | d at 28 / 36, mV | comparator input at 28 / 36, mV |
+|---|---|---|
+| all wiring removed | +0.28 / -2.08 | +5.5 / +119.6 |
+| as extracted (master bench, codes 27 to 35) | about +30 | about -790 at every code |
+| without the wiring of the limiter (tone to sq) | +10.6 / +9.1 | -418 / -352 |
+| without the wiring of lev_a and lev_b alone | +11.2 / +8.6 | -442 / -335 |
+| without that of the detectors, holds and coupling nodes, the storage and comparator, or the control lines | +29 to +32 | -766 to -826 |
+
+- **X1, C_r less its wiring.** C_r shrunk to 0.86 pF, so that with the 140 fF on each replica
+  output it is 1 pF again. The comparator's input stayed between -810 and -824 mV at every code
+  from 28 to 36 (first search run, with the extracted wiring copied into the schematic), so the
+  replica's wiring is not the cause.
+- **X2, a stronger limiter output.** lev_a and lev_b are pulled up by 0.5 uA, which lifts their
+  70 fF of wiring in about 170 ns (C V / I), while the pull-down sinks several uA. Both squares
+  are then low for part of that time after every edge, which shortens the replica's drive and
+  not the plateaus that the square side reads. With 4 uA loads (w=16u) and the schematic's wire estimates raised
+  to the extracted totals, the extracted master gave d of +8.3 / +5.1 mV and inputs of -313 /
+  -164 mV, and the schematic +0.8 / -2.0 mV and -32 / +89 mV (a change near code 30). On top
+  of X2, removing the wiring of cs, cr and cz gave +50 / +223 mV, and removing that of the
+  control lines -141 / +80 mV. The replica-side coupling node cr carries about 17 fF to store,
+  share, zero and det_rst, which are quiet while the detectors track, against cz's 10.7 fF to
+  cs, which carries the same square in step 0. Step 0 therefore stores a path with a different
+  attenuation from the one that the replica is read through, and about a femtofarad moves the
+  lock by a code.
+- **X3, quiet tracks.** X2 with every sensitive net's Metal3 track given a free track on either
+  side (the master grows from 583 to 635 um tall). On the master bench (extracted, scratch copy)
+  the lock was +2.54% at slow_cold and -0.68% at fast_hot, but at tt every decision was 1 over
+  codes 20 to 36, with inputs of +26 to +151 mV that did not follow the code, and the bench
+  timed out after 30 minutes in its third search run. The centre bench with X2's schematic in
+  the channel (tone delay 0.3 us) calibrated to codes 54, 50 and 63 at tt, slow_cold and
+  fast_hot, centre errors of +25.0%, +23.6% and +33.0%, so X2 and X3 were not taken.
+
+The comparison moves 0.3 to 0.4 mV of held difference a code, and the drawn master's wiring
+and the tone's phase move it by several mV, by different amounts at each corner. Layout alone
+does not close this. The master needs a comparison with several times the signal a code (R9)
+before its extracted lock can hold, and until then the channel simulates the master's
+schematic.
+
+### Centre at the master's worst tone phase
+
+CI runs the centre bench with the tone delayed 0.3 us. With the delay at 1.5 us, the master
+bench's worst at tt, the centre bench (schematic, scratch copy of commit fa80b6e) calibrated to
+code 34 and +1.67% at tt, code 28 and -2.71% at slow_cold, and code 44 and +11.43% at fast_hot.
+At tt the channel moves much less with the phase than the master bench (+10.50% at this delay),
+and why the two differ was not looked into. fast_hot misses 5% at this phase, so the row stays
+in the pending list.
+
+## Slicer idle threshold
+
+Figures here are from the schematic benches and the model bench on scratch copies, except where
+a scratch deck is named.
+
+- **The slicer fired on band-pass noise.** The 0.66 mV idle threshold lay inside 4.0, 9.0 and
+  1.2 mV rms of noise that is narrow-band at the subcarrier, which gave 274, 275 and 248 rising
+  edges in 1 ms without RF at tt, slow_cold and fast_hot (model with the .noise estimate).
+- **A larger sink on slice_p left the preamp without gain.** About 43 mV of threshold needs
+  some 1.2 uA against the 2.35 uA tail. At slow_cold slice_p then idled at 0.26 V, the gain fell
+  from 10.1 to 3.2, and the StrongARM's inputs sat at 0.35 V (scratch DC deck).
+- **The threshold is now a drop in front of the preamp.** The sink's 20 nA flows from
+  bandpass_p through 0.9 Mohm of rhigh into the pair's gate, which gives 17.6, 25.0 and
+  11.3 mV at tt, slow_cold and fast_hot (scratch DC sweep). The drop follows rhigh, as the
+  rhigh-loaded preamp's gain and noise do, and the pair is balanced at the threshold, so the
+  StrongARM's input common mode does not move.
+- **A 45 mV first cut missed every burst cycle at slow_cold.** The OTAs limit the band-pass
+  output at -42 dBm to about 48 mV there (54 mV at tt, 68 mV at fast_hot, scratch transient of
+  the receiver), while the model, which leaves that limit out, reads 307 mV. The drop was cut to
+  25 mV at slow_cold, and the burst bench then gave 4 cycles and no idle edge at tt and
+  slow_cold.
+- **What is left.** With noise seed 1 the model counts no edge in 1 ms at any corner. At
+  slow_cold the threshold is only 2.8 times the noise, and seeds 2 to 5 gave 0, 0, 1 and 1
+  edges, or 3 to 6 with the threshold 3 sigma of mismatch lower (threshold sigma 1.9 to 2.1 mV
+  in 40 kit-mismatch seeds, scratch DC deck). The model bench's listening run now ends with no
+  edge at all, which its edge reader first refused.

@@ -45,11 +45,15 @@ run folder. The model does not build without that file.
 | `PREAMP_FIRST_LIMIT`, `PREAMP_SECOND_LIMIT`, mV | `model_frontend.sp` | half the output swing for a 0.3 V step either way | 834, 213 | 811, 246 | 651, 163 |
 | high-pass of each stage, kHz | `model_receiver.sp` | -3 dB below the peak | 5.87, 5.79 | 3.84, 3.79 | 9.95, 9.77 |
 | low-pass of each stage, MHz | `model_receiver.sp` | -3 dB above the peak | 4.33, 3.13 | 3.43, 2.21 | 6.02, 4.78 |
-| `SLICER_GAIN`, `SLICER_POLE_HZ` (kHz) | `model_receiver.sp` | slicer preamp ratio at 100 Hz and its -3 dB point | 7.69, 574 | 10.16, 414 | 5.19, 874 |
-| `SLICER_OFFSET`, mV | `model_receiver.sp` | operating-point difference of the slicer preamp outputs over its gain | 0.660 | 0.638 | 0.695 |
+| `SLICER_GAIN`, `SLICER_POLE_HZ` (kHz) | `model_receiver.sp` | slicer preamp ratio at 100 Hz and its -3 dB point | 7.52, 482 | 9.65, 331 | 5.15, 773 |
+| `SLICER_OFFSET`, mV | `model_receiver.sp` | operating-point difference of the slicer preamp outputs over its gain | 17.9 | 25.9 | 11.3 |
 | `NOISE_FILTER_INPUT`, uV/sqrt(Hz) | `model_noise.sp` | band-pass output noise density at the centre over the biquad's gain there | 13.8 | 30.0 | 4.21 |
 
-The slicer's offset is the idle threshold that the sink on `slice_p` sets. The StrongARM's own
+The slicer's offset is the idle threshold, the drop of the sink's 20 nA on the rhigh between
+`bandpass_p` and its preamp gate. The bench reads it at the preamp's idle point, where the input
+pair is slightly compressed, so it comes out up to 4% above the threshold that a DC sweep of the
+preamp finds (17.6, 25.0 and 11.3 mV). That rhigh and the pair's gate capacitance add a pole in
+front of the preamp, which is why the slicer's pole lies below the load's own. The StrongARM's own
 offset is taken as 0, because a corner run draws no mismatch. The detector gain is taken at
 -50 dBm, where the stretch row is read. At -42 dBm the detector is 7% under square law at tt
 (1.136 V/uW), and the model, which is square law throughout, reads high above -50 dBm.
@@ -99,17 +103,19 @@ preamp's own noise is left out.
 |---|---|---|---|---|
 | Band-pass output noise, 1 kHz to 20 MHz, mV rms | schematic (.noise) | 3.80 | 8.22 | 1.19 |
 | Band-pass output noise before the burst, mV rms | model | 4.03 | 9.04 | 1.23 |
-| Rising slicer edges in 1 ms, no RF (`false_edges_1ms`) | model | 274 | 275 | 248 |
-| 4 us cycles with exactly one edge, no RF, % | model | 77.5 | 78.3 | 73.5 |
+| Rising slicer edges in 1 ms, no RF (`false_edges_1ms`) | model | 0 | 0 | 0 |
+| 4 us cycles with exactly one edge, no RF, % | model | 0 | 0 | 0 |
 | Burst at -50 dBm with noise, cycles 5 to 8 | model | 4 | 4 | 4 |
-| Lowest level from -30 dBm in 2 dB steps with 4 of 4 (`sensitivity_dbm`) | model | below -100 | below -100 | -72 |
+| Lowest level from -30 dBm in 2 dB steps with 4 of 4 (`sensitivity_dbm`) | model | -58 | -60 | -54 |
 
-The idle threshold (0.66 mV at the slicer preamp's input) lies far inside the noise, and the
-noise is narrow-band at the subcarrier, so noise alone gives one edge in three quarters of
-the 4 us cycles. The 4-of-4 count then passes on noise by chance, and the sensitivity search
-ends where a draw happens to fail (-72 dBm at fast_hot) or at its floor of -100 dBm (tt and
-slow_cold). A figure that means something needs a threshold above the noise or a test that
-holds the edges to the keying.
+The noise is narrow-band at the subcarrier, so it fires a slicer whose threshold lies inside
+it. The idle threshold stands at 4.4, 2.8 and 9.2 times the model's band-pass noise at tt,
+slow_cold and fast_hot. At slow_cold it cannot go higher, because the OTAs limit the band-pass
+output there to about 48 mV at -42 dBm in the schematic, where the model, which leaves those
+limits out, reads 307 mV. Noise seeds 2 to 5 give 0, 0, 1 and 1 edges in 1 ms at slow_cold with
+the threshold set to the DC sweep's 25.0 mV, so the 0 of seed 1 is not a rate of zero. The
+sensitivity search ends where the burst, after the slicer's pole, no longer reaches the
+threshold.
 
 At tt, 100 kHz to 1 MHz, nine tenths of the band-pass output's noise power comes from the
 detector's gate bias resistors (xrgate and xrdummy, 500 kohm rhigh, 2.5 mV rms each at the
@@ -135,6 +141,16 @@ vvp -n channel_model.vvp +quiet +idle_us=1000 +noise_seed=1 +edges=listening.dat
 cal_done to the burst (22 us unless given) and `+noise_seed` turns the noise on. `-DMODEL_STEP`
 sets the step in seconds. The run prints its figures as `model_NAME = value` lines, and writes
 each change of bit_out to the edges file.
+
+## Long sweeps
+
+`make model-sweep` runs `tools/model_sweep.py`, which is too long for CI. It takes each corner's
+parameters from a model bench run folder (`spec/model/CORNER` under signoff's out folder), runs
+the bench at the three corners first unless `RUNS=build/signoff/teatunewake` names a CI build's,
+and writes `doc/model_sweep.md`, `doc/plots/sensitivity.png` and a table of every run in
+`build/model_sweep/`. It sweeps the burst level at every corner with and without noise and takes
+40 mismatch samples at tt, for which `+master_offset_shift` (codes) and `+slicer_offset_shift_mv`
+add to the compiled offsets. Without these plusargs the model runs exactly as the bench runs it.
 
 ## Not modelled
 
