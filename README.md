@@ -20,54 +20,53 @@ successive-approximation search in SystemVerilog. The channel runs from 1.2 V (1
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and
-estimated wire loads) in ngspice 45, with the logic's synthesised netlist under d_cosim, except
-the model bench's, which come from the real-number model in Icarus with its parameters taken
-from the schematic at the same corner (`doc/model.md`). The tuning master is drawn
-(`layout/`), with no DRC error and an LVS match, but its extracted netlist does not lock yet, so
-the channel's benches still simulate its schematic (`doc/design_notes.md`, Tuning master drawn).
+Figures below come from the schematic (hand-written SPICE with junction areas and estimated
+wire loads) in ngspice 45, with the logic's synthesised netlist under d_cosim, unless their
+view says extracted (the drawn master through Magic, capacitance only) or model (the
+real-number model in Icarus with its parameters taken from the schematic at the same corner,
+`doc/model.md`). The tuning master is drawn (`layout/`), with no DRC error and an LVS match, but
+its extracted netlist does not lock at tt, so the channel's benches still simulate its
+schematic (`doc/design_notes.md`, Attempts on the extracted master).
 
-The figures come from four sources, named in the last column:
+The figures come from three runs, named in the last column:
 
-- CI: the clean-clone `.ci/run` of commit e1965ab, which took 43.9 minutes on eight cores and
-  ended SIGNOFF OPEN, with only pending rows failing.
-- sim: `signoff sim signoff/teatunewake.toml BENCH --corner CORNER --samples 0` on the cells of
-  the same commit, on scratch copies of the tree.
-- master: the master bench (`signoff sim ... master`), tone delay 0, on the same master. The
-  slicer preamp and the calibrating run's changes came after it and do not touch it.
-- model: `signoff sim signoff/teatunewake.toml model --corner CORNER --samples 0` on the same
-  cells, outside CI.
+- CI: the clean-clone `.ci/run` of commit c7e979a, which took 48.2 minutes on eight
+  cores. The channel's run ended SIGNOFF OPEN and so did the master's, with only pending
+  rows failing.
+- master: the master bench (`signoff sim signoff/teatunewake.toml master`), tone delay 0, on
+  the master of commit e1965ab, which is unchanged since.
+- sweep: `make model-sweep RUNS=build/signoff/teatunewake` on the CI run's model folders.
 
-| Figure (bench) | Limit | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| Centre error after calibration, % (centre) | at most 5 | 3.00 | 0.31 | 2.33 | CI |
-| Calibrated code (centre) | unrailed | 30 | 30 | 36 | CI |
-| Uncalibrated centre error at code 32, % (centre) | printed | 0.67 | 2.09 | 2.23 | CI |
-| Rejection at 125 kHz, dB (centre) | at least 12 | 15.88 | 15.85 | 17.33 | CI |
-| Rejection at 500 kHz, dB (centre) | at least 12 | 17.41 | 17.44 | 16.20 | CI |
-| Centre error in 40 mismatch samples at tt, worst, % (centre) | at most 8 | **12.17** (2 of 40 over 8) | | | CI |
-| cal_done after reset release, us (calib) | at most 100 | 82.0 | 82.0 | 82.0 | CI |
-| Calibrated code, whole channel (calib) | unrailed | 30 | 29 | 36 | CI |
-| Listening current, uA (calib) | at most 25 at tt | 15.5 | 13.2 | 19.0 | CI |
-| Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | 0 | 0 | 0 | CI |
-| Burst cycles 5 to 8 with one edge (burst) | 4 | 4 | 4 | 4 | CI |
-| Slicer edges before the burst, detection run (burst) | printed | 0 | 0 | 0 | CI |
-| function_ok (burst, both runs) | 1 | 1 | 1 | 1 | CI |
-| Master lock against the slave's ideal code, % (master) | within 5 | -2.91 | +0.23 | +3.65 | master |
-| Master lock over eight tone delays at tt, % (master) | within 5 | **-2.91 to +10.50** | | | master |
-| Replica output DC, worst, mV (master) | within 100 | 4.1 | 5.3 | 3.6 | master |
-| Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | 0 and 0 | | | CI |
-| Calibrated centre, model against schematic, % (model) | at most 2 | 0.0084 | 0.0006 | 0.208 | model |
-| Calibrated code, model and schematic (model) | equal (no row) | 30 and 30 | 30 and 30 | 36 and 36 | model |
-| Burst cycles 5 to 8 with one edge at -50 dBm, model (model) | 4, stretch | 4 | 4 | 4 | model |
+| Figure (bench) | Limit | View | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|---|
+| Centre error after calibration, % (centre) | at most 5 | schematic | 3.29 | 0.53 | 1.99 | CI |
+| Calibrated code (centre) | unrailed | schematic | 30 | 30 | 36 | CI |
+| Uncalibrated centre error at code 32, % (centre) | printed | schematic | 0.95 | 1.87 | 2.56 | CI |
+| Rejection at 125 kHz, dB (centre) | at least 12 | schematic | 15.77 | 15.73 | 17.24 | CI |
+| Rejection at 500 kHz, dB (centre) | at least 12 | schematic | 17.37 | 17.38 | 16.20 | CI |
+| Centre error in 40 mismatch samples at tt, worst, % (centre) | at most 8 | schematic | **12.44** (3 of 40 over 8) | | | CI |
+| cal_done after reset release, us (calib) | at most 100 | schematic | 82.0 | 82.0 | 82.0 | CI |
+| Calibrated code, whole channel (calib) | unrailed | schematic | 30 | 29 | 36 | CI |
+| Listening current, uA (calib) | at most 25 at tt | schematic | 15.5 | 13.2 | 19.0 | CI |
+| Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | schematic | 0 | 0 | 0 | CI |
+| Burst cycles 5 to 8 with one edge at -42 dBm (burst) | 4 | schematic | 4 | 4 | 4 | CI |
+| Slicer edges before the burst, detection run (burst) | printed | schematic | 0 | 0 | 0 | CI |
+| function_ok (burst, both runs) | 1 | schematic | 1 | 1 | 1 | CI |
+| Master lock against the slave's ideal code, % (master) | within 5 | schematic | -2.91 | +0.23 | +3.65 | master |
+| Master lock over eight tone delays at tt, % (master) | within 5 | schematic | **-2.91 to +10.50** | | | master |
+| Master lock, % (master, signoff/cal_master.toml) | within 5 | extracted | **no lock** (cmp 0 at codes 28 to 52, input -760 to -787 mV) | **no lock** (cmp 0 at codes 25 to 49, input -229 to -344 mV) | **no lock** (cmp 0 at codes 29 to 53, input -653 to -659 mV) | CI |
+| Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | RTL and gates | 0 and 0 | | | CI |
+| Calibrated centre, model against schematic, % (model) | at most 2 | model | 0.0084 | 0.0006 | 0.208 | CI |
+| Burst cycles 5 to 8 with one edge at -50 dBm (model) | 4, stretch | model | 4 | 4 | 4 | CI |
+| Rising slicer edges in 1 ms, no RF, noise estimate (model) | printed | model | 0 | 0 | 0 | CI |
+| Sensitivity, 1 dB steps, without / with noise, dBm | printed | model | -58 / -58 | -60 / -60 | -55 / -55 | sweep |
+| Centre error in 40 mismatch samples at tt, worst, % | at most 8 | model | **-10.54** (4 of 40 over 8) | | | sweep |
 
-The dac, ota and detector benches' figures at the corners and crossings are in
-`doc/design_notes.md` (Corners and crossings). The frontend figures there were taken before the
-envelope detector's dummy gate got its 0.5 pF. Bold figures miss their limit. The master's lock
-moves with the tone's phase at the release of its detectors, which the offset storage cannot
-see, and at fast_hot with the bench's worst delay it finds no crossing. At slow_cold the whole
-channel (calib bench) settles on code 29 and the tuning blocks alone (centre bench) on 30, on
-either side of the master bench's lock at 29.68.
+The dac, ota and detector benches' figures are in the datasheet (`doc/datasheet.md`), and
+their figures at the crossings in `doc/design_notes.md` (Corners and crossings). Bold figures
+miss their limit. The master's lock moves with the tone's phase at the release of its
+detectors, which the offset storage cannot see. With the tone delayed 1.5 us the centre bench
+misses 5% at fast_hot (+11.43%, scratch run in `signoff/pending`).
 
 Rows not met, and rows whose bench is not built yet, stand in `signoff/pending` with their
 figures and reasons. CI prints that list.
@@ -138,10 +137,14 @@ mismatch seeds 1 to 4 found the same codes and centres as the whole channel in h
 is the longest job, and signoff starts the burst after the centre bench's 43 runs, because it
 orders the runs by the locked rows.
 
-The clean-clone CI run of commit e1965ab took 43.9 minutes on eight cores, against 86 minutes
-for the previous landing. In it the centre bench's 43 runs were done about 23 minutes in, the
-burst bench took 18.7 to 18.8 minutes a corner (calibrating runs of 3.6 to 4.1 minutes and
-detection runs of 14.6 to 15.2 minutes), and the whole signoff run took 2625 s.
+The clean-clone CI run of commit c7e979a took 48.2 minutes on eight cores. The channel's
+signoff run took 2789 s for its rows, and the master's own configuration ran beside it on
+three cores, where the master bench on the extracted master took 2502 s (the slave's AC and
+three search runs at each corner). The earlier run of e1a5330 took 50.6 minutes, and there the
+master bench stopped at its 30 minutes, with a search run taking 13 to 16 minutes.
+
+`make model-sweep` took 2.2 minutes on the model folders of that CI run, and 12.7 minutes
+when it ran the model bench at the three corners itself, two at a time (`SWEEP_JOBS=2`).
 
 ## Documents
 
@@ -149,3 +152,4 @@ detection runs of 14.6 to 15.2 minutes), and the whole signoff run took 2625 s.
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each case.
 - `doc/design_notes.md`: design failures met on the way, with cause and fix.
 - `doc/model.md`: the real-number model, its parameters at the corners and its figures.
+- `doc/model_sweep.md`: the model's level sweeps and mismatch samples, written by `make model-sweep`.

@@ -3,14 +3,21 @@
 teatunewake is an on-off-keyed wake-up receiver channel on IHP SG13G2. A square-law NMOS
 envelope detector with a matched dummy branch feeds a two-stage resistor-loaded preamp, which
 drives a Tow-Thomas band-pass biquad of ten weak-inversion OTA cells at 250 kHz. A StrongARM,
-behind a resistor-loaded preamp that carries a small idle threshold, slices the band-pass output
-at 2 MHz. At power-up a tuning master compares the swing of a
-replica integrator, driven by the limited calibration tone, with the swing of the tone itself,
-and a six-step successive-approximation search sets the shared tail-current DAC.
+behind a resistor-loaded preamp with an idle threshold of 11 to 25 mV over the corners, slices
+the band-pass output at 2 MHz. At power-up a tuning master compares the swing of a replica
+integrator, driven by the limited calibration tone, with the swing of the tone itself, and a
+six-step successive-approximation search sets the shared tail-current DAC.
 
-Every figure here is from the schematic unless it says otherwise. Nothing is drawn or extracted
-yet. The real-number model (`doc/model.md`) finds the same calibrated code as the schematic at
-the three corners, with its centre within 0.21%.
+```
+ rf_in ─ envdet ─┬─ preamp (2 stages, AC coupled) ─ biquad (band-pass) ─ StrongARM ─ bit_out
+   dummy branch ─┘                                     ▲                 (clk_slice AND cal_done)
+                                                       │ OTA tails
+ iref ─ bias ─ dac (52 + code units) ──────────────────┤
+                  ▲ code[5:0]                          │
+ cal_tone ─ limiter ─ 1/K ─ replica integrator ─ peak detectors ─ StrongARM ─┐ cmp
+                                                                             │
+ clk_slice, clk_sar, rst_n, code_in, code_load ── cal_logic (search, power-down) ◄┘
+```
 
 ## Ports
 
@@ -39,8 +46,8 @@ during ticks 0 to 7 and track during ticks 8 to 15. From tick 16 the detectors a
 pair's two hold capacitors are shorted together, so each holds the mean of its two peaks. The
 StrongARM compares the two means at tick 17, and the trial bit is cleared if the replica's
 swing is the larger. After step 6 cal_done rises, the master is powered down and the slicer's
-clock starts. The search ends 82 us after rst_n rises with the bench clocks (calib bench, every
-corner).
+clock starts. The search ends 82 us after rst_n rises with the bench clocks (calib bench,
+schematic, every corner, CI).
 
 | Calibration register | Reset value | Description |
 |---|---|---|
@@ -49,34 +56,89 @@ corner).
 | tick | 0 | 500 ns tick within a step, 0 to 31 |
 | done | 0 | drives cal_done and the master's power-down |
 
-## Measured figures
+A stored code can replace the search. While code_load is high, code_in is loaded into the code
+register on the next clk_slice edge, cal_done rises and the master is powered down, so the
+channel listens at once. The loaded code is kept after code_load falls, until the next reset.
 
-| Figure (bench) | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Centre error after calibration, % (centre) | at most 5 | 3.00 | 0.31 | 2.33 |
-| Centre error over 40 mismatch samples at tt, worst, % (centre) | at most 8 | **12.17** (2 of 40 over 8) | | |
-| Uncalibrated centre error at code 32, % (centre) | printed | 0.67 | 2.09 | 2.23 |
-| Calibrated code (centre) | unrailed | 30 | 30 | 36 |
-| Rejection at 125 kHz, dB (centre) | at least 12 | 15.88 | 15.85 | 17.33 |
-| Rejection at 500 kHz, dB (centre) | at least 12 | 17.41 | 17.44 | 16.20 |
-| cal_done after reset release, us (calib) | at most 100 | 82.0 | 82.0 | 82.0 |
-| Listening current, uA (calib) | at most 25 at tt | 15.5 | 13.2 | 19.0 |
-| Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | 0 | 0 | 0 |
-| Burst cycles 5 to 8 with one edge at -42 dBm (burst) | 4 | 4 | 4 | 4 |
-| Master lock against the slave's ideal code, tone delay 0, % (master) | within 5 | -2.91 | +0.23 | +3.65 |
-| Master lock over eight tone delays, % (master) | within 5 | **-2.91 to +10.50** | | |
-| Replica output DC, worst, mV (master) | within 100 | 4.1 | 5.3 | 3.6 |
-| Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | 0 and 0 | | |
+Once cal_done is high the master draws only leakage (14.4 nA at tt 15 to 20 us after
+power-down, master bench, schematic), its bias lines are clamped to their off rails, and its
+comparator output cmp is held low. The slicer's clock is the AND of clk_slice and cal_done,
+so the StrongARM does not fire during calibration.
 
-Bold figures miss their limit. Every figure is from the schematic, and the README names the run
-behind each. The DAC, OTA and detector figures at the corners and crossings are in
-`doc/design_notes.md`.
+The slicer's preamp sees the positive band-pass output less the drop of a 20 nA sink on
+0.9 Mohm of rhigh, so a silent filter gives 0. That idle threshold is 17.6, 25.0 and 11.3 mV at
+tt, slow_cold and fast_hot (schematic, DC sweep of a scratch deck). It follows rhigh, as the
+preamp's gain and noise do.
 
-## Plots
+## Results
 
-Both plots were written by `tools/demo.py` from the tt runs of the centre and burst benches
-named in the README (schematic).
+Each figure names its view and its run. The views are the schematic (hand-written SPICE with
+junction areas and estimated wire loads, ngspice 45, the logic's Yosys netlist under d_cosim),
+the extracted master (its layout through Magic, capacitance only, the other cells from their
+schematics) and the model (the real-number model in Icarus with the corner's parameters taken
+from the schematic). The runs are:
 
-![Band-pass response at tt](plots/biquad_response.png)
+- CI: the clean-clone `.ci/run` of commit c7e979a (both configurations, whole).
+- master: the master bench (`signoff sim signoff/teatunewake.toml master`) at tone delay 0 on
+  the master of commit e1965ab, which is unchanged since.
+- sweep: `make model-sweep RUNS=build/signoff/teatunewake` on the model bench's folders of the
+  CI run (`doc/model_sweep.md`).
 
-![Slicer output over a -42 dBm burst at tt](plots/slicer_burst.png)
+| Figure (bench) | Limit | View | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|---|
+| Centre error after calibration, % (centre) | at most 5 | schematic | 3.29 | 0.53 | 1.99 | CI |
+| Calibrated code (centre) | unrailed | schematic | 30 | 30 | 36 | CI |
+| Uncalibrated centre error at code 32, % (centre) | printed | schematic | 0.95 | 1.87 | 2.56 | CI |
+| Centre error in 40 mismatch samples, worst, % (centre) | at most 8 | schematic | **12.44** (3 of 40 over 8) | | | CI |
+| Centre error in 40 mismatch samples of the model, worst, % | at most 8 | model | **-10.54** (4 of 40 over 8) | | | sweep |
+| Rejection at 125 kHz / 500 kHz, dB (centre) | at least 12 | schematic | 15.8 / 17.4 | 15.7 / 17.4 | 17.2 / 16.2 | CI |
+| DAC range down / up from code 32, % (dac) | at least 35 | schematic | 37.8 / 36.3 | 37.8 / 36.2 | 37.4 / 36.0 | CI |
+| Largest DAC step, % (dac) | at most 2 | schematic | 1.91 | 1.90 | 1.87 | CI |
+| cal_done after reset release, us (calib) | at most 100 | schematic | 82.0 | 82.0 | 82.0 | CI |
+| Calibrated code, whole channel (calib) | unrailed | schematic | 30 | 29 | 36 | CI |
+| Listening current, uA (calib) | at most 25 at tt | schematic | 15.5 | 13.2 | 19.0 | CI |
+| Slicer edges after cal_done, no RF (calib) | 0 | schematic | 0 | 0 | 0 | CI |
+| Burst at -42 dBm, cycles 5 to 8 with one edge (burst) | 4 | schematic | 4 | 4 | 4 | CI |
+| Burst at -50 dBm, the same count (model) | 4, stretch | model | 4 | 4 | 4 | CI |
+| Sensitivity with the noise estimate, dBm (model) | printed | model | -58 | -60 | -54 | CI |
+| Sensitivity in 1 dB steps, without / with noise, dBm | printed | model | -58 / -58 | -60 / -60 | -55 / -55 | sweep |
+| Rising slicer edges in 1 ms without RF, with noise (model) | printed | model | 0 | 0 | 0 | CI |
+| Calibrated centre, model against schematic, % (model) | at most 2 | model | 0.0084 | 0.0006 | 0.208 | CI |
+| Master lock against the slave's ideal code, % (master) | within 5 | schematic | -2.91 | +0.23 | +3.65 | master |
+| Master lock, % (master) | within 5 | extracted | **no lock** (cmp 0 at codes 28 to 52, input -760 to -787 mV) | **no lock** (cmp 0 at codes 25 to 49, input -229 to -344 mV) | **no lock** (cmp 0 at codes 29 to 53, input -653 to -659 mV) | CI |
+| CMFB phase margin, deg (ota) | at least 45 | schematic | 58.1 | 61.6 | 55.6 | CI |
+| Peak detector phase margin, deg (detector) | at least 45 | schematic | 56.1 | 60.1 | 53.9 | CI |
+| Logic bench failures, unknown outputs after reset (logic) | 0 | RTL and gates, Icarus | 0, 0 | | | CI |
+| Setup / hold slack of the routed logic, ns (flow) | at least 0 | slow and fast Liberty, 5% derate | 398.4 / 0.105 | | | CI |
+
+Bold figures miss their limit. The centre error under mismatch and the master's lock on the
+extracted netlist are open, with their attempts, in `doc/design_notes.md` and
+`signoff/pending`. The master bench's schematic lock also moves with the tone's phase, from
+-2.91% to +10.50% at tt over eight delays. The model's mismatch samples draw only the master's
+and the slicer's offsets, from spreads measured on the schematic.
+
+The noise is an estimate. ngspice's devices are silent in transient, so the model injects the
+front end's and biquad's input-referred noise from `.noise` at the corner as seeded samples. At
+slow_cold the slicer's idle threshold is only 2.8 times that noise, and of noise seeds 2 to 5
+two gave one false edge in a millisecond (scratch model runs). The sensitivity is the same with
+and without the noise, because the threshold sits above it. The model leaves out the OTAs'
+output limit, so it reads high at slow_cold.
+
+![Band-pass response at each corner's calibrated code](plots/biquad_corners.png)
+
+![Calibration code sequence at each corner](plots/calibration_codes.png)
+
+![Burst cycles against input power, model](plots/sensitivity.png)
+
+## Layout
+
+The tuning master is drawn by `layout/cal_master.py` on klayout.db with the kit's PCells. It is
+259.3 um by 583.3 um (151,257 um2 in the CI run), with no DRC error and an LVS match, and
+Magic extracts 7,306 fF of wiring capacitance over all its nets. The channel's benches still simulate the
+master's schematic, because the extracted master does not lock at tt.
+
+![Layout of the tuning master](plots/cal_master_layout.png)
+
+The plots are written by committed scripts: `tools/datasheet_plots.py` (response and codes, from
+the CI run's centre and calib folders), `tools/model_sweep.py` (sensitivity) and
+`tools/layout_plot.py` (layout).

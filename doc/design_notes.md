@@ -632,6 +632,11 @@ extracted netlist by net group to find which of them moves the lock.
   the channel (tone delay 0.3 us) calibrated to codes 54, 50 and 63 at tt, slow_cold and
   fast_hot, centre errors of +25.0%, +23.6% and +33.0%, so X2 and X3 were not taken.
 
+In the clean-clone CI run of commit c7e979a the drawn master (unchanged, without X2 or X3) gave
+no change of decision at any corner. Every decision was 0, over codes 28 to 52 at tt (comparator
+input -760 to -787 mV), 25 to 49 at slow_cold (-229 to -344 mV) and 29 to 53 at fast_hot (-653
+to -659 mV). The schematic's master bench locks at -2.91%, +0.23% and +3.65% at tone delay 0.
+
 The comparison moves 0.3 to 0.4 mV of held difference a code, and the drawn master's wiring
 and the tone's phase move it by several mV, by different amounts at each corner. Layout alone
 does not close this. The master needs a comparison with several times the signal a code (R9)
