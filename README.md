@@ -96,9 +96,12 @@ still runs the Yosys netlist (`build/logic/cal_logic_syn.v`) under d_cosim. The 
 `make test` and `make demo` install the Python packages in `requirements.txt` before they run,
 so on a fresh machine with the tools below these two commands are the whole set-up. `.ci/run`
 also installs the Debian packages and calls `make test`. `make demo` runs the burst bench at tt,
-whose own calibrating run gives the code, then takes the filter's response at that code. It
-took 20.3 minutes on one core (1217 s of `make demo` in a fresh clone, with one other run on the
-machine), against the 15 minutes it is meant for.
+whose own calibrating run gives the code, then takes the filter's response at that code. In a
+fresh clone of commit 5093dbf, with an empty HOME and a Python without pytest or matplotlib,
+it installed them and took 14.8 minutes on one core (886 s of `make demo`, with no other simulation
+running), within the 15 minutes it is meant for. It printed code 30, cal_done 82.00 us
+after reset release, no edge before the burst, one edge in each of cycles 2 to 8 and a centre
+of 241.79 kHz.
 
 ## What the project needs
 
