@@ -123,9 +123,7 @@ def run_model_bench(out, jobs):
 def read_burst(text, edges_path):
     """cycles_ok and the calibrated code of a burst run, from its printout and its edges file."""
     found = model_bench.figures(text, ["model_code", "model_burst_start_us"])
-    table = measure.read_table(edges_path, 2)
-    # A run in which bit_out never changes writes only its first and last rows.
-    edges = measure.rising_edges(table[:, 0], table[:, 1], 0.5) if len(table) > 2 else []
+    edges = model_bench.slicer_edges(edges_path)
     counts = measure.edges_per_cycle(edges, found["model_burst_start_us"] * 1e-6, model_bench.PERIOD_S,
                                      model_bench.CYCLES)
     return measure.cycles_ok(counts), int(found["model_code"])
