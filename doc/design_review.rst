@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the
 plan, and each fault below was shown with a concrete failing case. A second reading of the plan
 against the specification added the cases C1 to C3. After the first landing, its figures and
-a second review of the comparison gave R9 to R18. The table keeps the failing case, its
+a second review of the comparison gave R9 to R18, and a third review, of a draft third cut and
+of the landed design's runs, gave R19 to R24 and R26. The table keeps the failing case, its
 severity, the fix and the test or run that covers it. Where that run is not built or not run
 yet, the row says so.
 
@@ -24,9 +25,9 @@ yet, the row says so.
      - serious
      - No shaping. The replica is driven by the limited square. Closed-loop detectors hold
        true peaks of plateaus and cusps and track at least one tone period.
-     - master bench, tone delayed in eight 0.5 us steps (``lock_spread_pct``). At tt it reads
-       2.57% against 1%, after eight recorded attempts, so the case is still open and listed
-       as pending.
+     - master bench, tone delayed in eight 0.5 us steps (design notes). At tt the lock moves
+       from -1.96% to +10.24% with the 4.5 us track, so the case is still open and listed as
+       pending.
    * - R2
      - The replica's DC gain is about 100, and a one-stage limiter fed it enough DC to rail its
        outputs, so the code ran to 111111.
@@ -80,8 +81,9 @@ yet, the row says so.
      - serious
      - After tracking, the detectors are turned off and each pair's two hold capacitors are
        shorted together. One single-pair StrongARM compares the two averages.
-     - master bench over eight tone delays (``lock_spread_pct``). The centre bench at the
-       worst tone phase is not run yet (pending).
+     - master bench over eight tone delays (design notes). The centre bench at the worst tone
+       delay was run once on the second cut with the 4 us track (+11.43% at fast_hot) and is
+       pending.
    * - C2
      - A restored code pulsed in on code_load during a search was lost when code_load fell, and
        the DAC went back to the unfinished trial code with cal_done high.
@@ -107,7 +109,8 @@ yet, the row says so.
        stages.
      - master bench, slope at the comparator 11.7 mV a code at tt (4.4 to 34.5 over the
        corners), decisions agreeing with the sign of the comparator input in every step. The
-       40-sample master run was not made. The 40-sample centre row is run by CI.
+       40-sample master run at tt gave a lock sigma of 3.77% (design notes). The 40-sample
+       centre row is run by CI.
    * - R10
      - The square's plateaus followed rhigh, so the lock moved 11% to 19% at the fast corners.
      - serious
@@ -127,8 +130,9 @@ yet, the row says so.
      - A larger coupling ratio makes the lock depend on the tone's phase.
      - serious
      - The ratio stays near 0.6 (150 fF), and the replica keeps its coupling load in step 0.
-     - master bench over eight tone delays at tt: the lock still moves from -2.91% to
-       +10.50%, from the detector's dwell at release. Open, and listed as pending.
+     - master bench over eight tone delays at tt: the lock still moves from -1.96% to
+       +10.24% with the 4.5 us track, at the delay whose release falls 0.2 us after a square
+       edge. Open, and listed as pending.
    * - R13
      - A larger replica swing raises its DC gain past 100 and its output past the cascodes.
      - serious
@@ -168,3 +172,57 @@ yet, the row says so.
      - serious
      - 2 pF on the divider taps so the detectors see plateaus, not edges.
      - master bench at tt with 5 ns and 2.5 ns largest steps: -2.9055% and -2.9181%
+   * - R19
+     - A gain stage at the replica's output carries the replica's differential DC, which step 0
+       cannot see, and 32 mV of it keeps only 0.81 of the stage's gain (+24% of lock error).
+     - serious
+     - The draft's gain stages were dropped with its ladder. The replica's output DC is to stay
+       under 30 mV in the worst of 40 samples (R20).
+     - 40-sample master run printing ``replica_dc_mv``. Not run on the third cut (pending).
+   * - R20
+     - The replica's offset-driven output DC moves at each code step and decays through the
+       track, where it reads as swing (second cut: worst 137.5 mV in 40 samples).
+     - serious
+     - Output DC under 30 mV in the worst of 40 samples. A DC servo on the replica's inputs
+       reached 20.6 mV worst (sigma 7.3 mV) in a scratch deck but still moved 3.6 mV within
+       step 1's track, so it was not taken (design notes).
+     - 40-sample master run, not run on the third cut (pending)
+   * - R21
+     - A passive ladder with its poles below the tone makes the replica's drive vary as
+       (RC)^-3 over the kit's spread.
+     - serious
+     - The ladder was dropped. The square's swing stays set by the ratio of the divider's legs.
+     - master bench at the corners and crossings (second cut's table in the design notes)
+   * - R22
+     - A series-R, shunt-C ladder passes the limiter's duty-cycle DC, and slow logic edges
+       leave both squares low after each edge.
+     - serious
+     - The ladder was dropped. Logic levels with edges of a few ns, both phases within 1 ns.
+       A latched square (0.5 to 0.9 ns edges, 0.17 ns skew, duty within 0.05%) was built on a
+       scratch copy and not taken, because it moved the lock by 14.7 codes and the divider
+       has not been centred again (design notes).
+     - limiter deck in the design notes, and the master bench on the extracted master
+       (pending)
+   * - R23
+     - With no offset, a 16-code step down reads up to +1.7% with a 5 us track.
+     - moderate
+     - The detectors are reset for seven ticks (3.5 us) and track for nine (4.5 us). The
+       redundant decision is not built.
+     - Icarus cases ``search_*`` (nine tracking ticks at least), master bench from power-up at
+       eight tone delays (design notes)
+   * - R24
+     - The detectors' hold error depends on the input's shape, dwell and release phase, so the
+       lock moved from -2.91% to +10.50% with the tone delay at tt.
+     - serious
+     - Detectors that hold a plateau and a cusp alike within 0.3% of the swing. Nine attempts
+       (D1 to D9) reach 0.90%, 0.55% and 3.40% at best against the second cut's 3.66%, 3.31%
+       and 4.72%, and none is taken yet. A single detector does not show the master's +10%
+       phase, which follows the release's phase relative to the square's edges.
+     - ``detector_shape`` row (pending) and the master bench over eight tone delays
+   * - R26
+     - Centre and rejection come from AC at the calibrated code, and the channel calibrates at
+       one tone delay only, while the master moves by over 10% with the delay.
+     - serious
+     - The centre bench is to calibrate at the master's worst delay at each corner.
+     - centre bench, at 0.3 us in CI. At the worst delay it was run once on the second cut
+       with the 4 us track (+11.43% at fast_hot) and not with the 4.5 us track (pending).

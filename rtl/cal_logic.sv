@@ -16,7 +16,7 @@ module cal_logic (
   output logic       store        // storage capacitors clamped
 );
 
-  localparam logic [4:0] TICK_TRACK  = 5'd8;
+  localparam logic [4:0] TICK_TRACK  = 5'd7;
   localparam logic [4:0] TICK_SHARE  = 5'd16;
   localparam logic [4:0] TICK_STROBE = 5'd17;
   localparam logic [4:0] TICK_ACCEPT = 5'd18;

@@ -19,7 +19,7 @@ STEP_ZERO = 28e-6
 EDGE = 1e-9
 # Worst of eight delays from 0 to 3.5 us at tt: the release then falls about 0.2 us after a
 # square edge, on a triangle's peak.
-TONE_DELAY = 1.5e-6
+TONE_DELAY = 1.0e-6
 MAX_STEP = 5e-9
 OFFSETS = (4, -4, 2, -2, 3, -1, 1, 0)
 
@@ -69,11 +69,11 @@ def sequence(codes, supply):
     """Sources for the logic's outputs, and the times that the bench reads."""
     starts = [STEP_ZERO + PERIOD * (index + 1) for index in range(len(codes))]
     done = starts[-1] + 19 * TICK
-    reset = [(STEP_ZERO + 8 * TICK, 0)]
+    reset = [(STEP_ZERO + 7 * TICK, 0)]
     share = [(STEP_ZERO + 16 * TICK, 1)]
     strobe = []
     for start in starts:
-        reset += [(start, 1), (start + 8 * TICK, 0)]
+        reset += [(start, 1), (start + 7 * TICK, 0)]
         share += [(start, 0), (start + 16 * TICK, 1)]
         strobe += [(start + 17 * TICK, 1), (start + 18 * TICK, 0)]
     reset.append((done, 1))
@@ -107,7 +107,7 @@ def search_run(folder, header, netlist, supply, codes, tone_delay, max_step, nam
         measure.read_table(folder / f"{name}.dat", 8), 4)
     steps = []
     for start, code in zip(starts, codes):
-        track = (time >= start + 8 * TICK) & (time <= start + 16 * TICK)
+        track = (time >= start + 7 * TICK) & (time <= start + 16 * TICK)
         steps.append({
             "code": code,
             "decision": np.interp(start + 19 * TICK, time, cmp) > supply / 2,

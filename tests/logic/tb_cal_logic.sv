@@ -57,15 +57,15 @@ module tb_cal_logic;
     if (store) store_ticks++;
   end
 
-  // The detectors stay in reset from release through one clk_sar period and the eight reset ticks
-  // of step 0, less one tick of synchroniser phase: 27 ticks at the least.
+  // The detectors stay in reset from release through one clk_sar period and the seven reset ticks
+  // of step 0, less one tick of synchroniser phase: 26 ticks at the least.
 
   // OFFSET STORAGE MONITOR
-  // Step 0 must track for at least eight ticks with both detector pairs on the square, then
+  // Step 0 must track for at least nine ticks with both detector pairs on the square, then
   // clamp the storage capacitors for two ticks with the holds shared, before any strobe.
   always @(posedge store) begin
     stores++;
-    if (!zero || !share || det_rst || strobes != 0 || tracking_ticks < 8 || code !== 6'b100000) bad_stores++;
+    if (!zero || !share || det_rst || strobes != 0 || tracking_ticks < 9 || code !== 6'b100000) bad_stores++;
     tracking_ticks = 0;
   end
 
@@ -76,7 +76,7 @@ module tb_cal_logic;
 
   always @(posedge strobe) begin
     strobes++;
-    if (tracking_ticks < 8) short_tracks++;
+    if (tracking_ticks < 9) short_tracks++;
     if (zero || stores != 1) zero_strobes++;
     tracking_ticks = 0;
   end
@@ -137,7 +137,7 @@ module tb_cal_logic;
              code, answer, strobes, short_tracks, elapsed_us(), unknown_edges, settle_ticks, stores, bad_stores,
              zero_strobes);
     check(name, code === answer[5:0] && strobes == 6 && short_tracks == 0 && cal_done === 1'b1 &&
-          master_pd === 1'b1 && elapsed_us() <= 95.0 && unknown_edges == 0 && settle_ticks >= 27 &&
+          master_pd === 1'b1 && elapsed_us() <= 95.0 && unknown_edges == 0 && settle_ticks >= 26 &&
           stores == 1 && bad_stores == 0 && zero_strobes == 0 && zero === 1'b0 && store === 1'b0, detail);
   endtask
 

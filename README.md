@@ -34,26 +34,29 @@ The figures come from three runs, named in the last column:
   cores. The channel's run ended SIGNOFF OPEN and so did the master's, with only pending
   rows failing.
 - master: the master bench (`signoff sim signoff/teatunewake.toml master`), tone delay 0, on
-  the master of commit e1965ab, which is unchanged since.
+  the master of commit e1965ab with the 4 us track.
+- track: `signoff sim` runs of each bench at each corner (`--samples 0`) on this commit's
+  schematic, with the detectors reset for 3.5 us and tracking for 4.5 us, before its CI run.
 - sweep: `make model-sweep RUNS=build/signoff/teatunewake` on the CI run's model folders.
 
 | Figure (bench) | Limit | View | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| Centre error after calibration, % (centre) | at most 5 | schematic | 3.29 | 0.53 | 1.99 | CI |
-| Calibrated code (centre) | unrailed | schematic | 30 | 30 | 36 | CI |
+| Centre error after calibration, % (centre) | at most 5 | schematic | 3.29 | 0.67 | 3.13 | track |
+| Calibrated code (centre) | unrailed | schematic | 30 | 31 | 37 | track |
 | Uncalibrated centre error at code 32, % (centre) | printed | schematic | 0.95 | 1.87 | 2.56 | CI |
 | Rejection at 125 kHz, dB (centre) | at least 12 | schematic | 15.77 | 15.73 | 17.24 | CI |
 | Rejection at 500 kHz, dB (centre) | at least 12 | schematic | 17.37 | 17.38 | 16.20 | CI |
 | Centre error in 40 mismatch samples at tt, worst, % (centre) | at most 8 | schematic | **12.44** (3 of 40 over 8) | | | CI |
 | cal_done after reset release, us (calib) | at most 100 | schematic | 82.0 | 82.0 | 82.0 | CI |
-| Calibrated code, whole channel (calib) | unrailed | schematic | 30 | 29 | 36 | CI |
+| Calibrated code, whole channel (calib) | unrailed | schematic | 30 | 31 | 37 | track |
 | Listening current, uA (calib) | at most 25 at tt | schematic | 15.5 | 13.2 | 19.0 | CI |
 | Slicer edges in the 25 us after cal_done, no RF (calib) | 0 | schematic | 0 | 0 | 0 | CI |
 | Burst cycles 5 to 8 with one edge at -42 dBm (burst) | 4 | schematic | 4 | 4 | 4 | CI |
 | Slicer edges before the burst, detection run (burst) | printed | schematic | 0 | 0 | 0 | CI |
 | function_ok (burst, both runs) | 1 | schematic | 1 | 1 | 1 | CI |
 | Master lock against the slave's ideal code, % (master) | within 5 | schematic | -2.91 | +0.23 | +3.65 | master |
-| Master lock over eight tone delays at tt, % (master) | within 5 | schematic | **-2.91 to +10.50** | | | master |
+| Master lock over eight tone delays at tt, % (master) | within 5 | schematic | **-1.96 to +10.24** (seven of eight delays) | | | track |
+| Hold error spread over plateau, cusp and eight release phases, % of swing (detector_shape) | at most 0.3 | schematic | **3.66** | **3.31** | **4.72** | track |
 | Master lock, % (master, signoff/cal_master.toml) | within 5 | extracted | **no lock** (cmp 0 at codes 28 to 52, input -760 to -787 mV) | **no lock** (cmp 0 at codes 25 to 49, input -229 to -344 mV) | **no lock** (cmp 0 at codes 29 to 53, input -653 to -659 mV) | CI |
 | Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | RTL and gates | 0 and 0 | | | CI |
 | Calibrated centre, model against schematic, % (model) | at most 2 | model | 0.0084 | 0.0006 | 0.208 | CI |
@@ -65,8 +68,11 @@ The figures come from three runs, named in the last column:
 The dac, ota and detector benches' figures are in the datasheet (`doc/datasheet.md`), and
 their figures at the crossings in `doc/design_notes.md` (Corners and crossings). Bold figures
 miss their limit. The master's lock moves with the tone's phase at the release of its
-detectors, which the offset storage cannot see. With the tone delayed 1.5 us the centre bench
-misses 5% at fast_hot (+11.43%, scratch run in `signoff/pending`).
+detectors, which the offset storage cannot see. With the 4 us track and the tone delayed 1.5 us
+the centre bench missed 5% at fast_hot (+11.43%, scratch run in `signoff/pending`). The other
+figures of the CI column come from the 4 us track, and the track run reproduced the calib
+bench's rows at every corner (cal_done at 82 us, listening current 15.5, 13.3 and 19.0 uA, no
+idle edge).
 
 Rows not met, and rows whose bench is not built yet, stand in `signoff/pending` with their
 figures and reasons. CI prints that list.
@@ -126,6 +132,7 @@ shared the machine's eight cores:
 | flow | OpenROAD flow of cal_logic, synthesis to routing, two cores (no corner) | 1.5 min |
 | ota | CMFB loop gain in two loadings | 1.6 s |
 | detector | peak detector loop gain | 1 s |
+| detector_shape | sixteen detectors, plateau and cusp at eight release phases | 33 s |
 | frontend | AC and 8 us of RF transient | 25 s |
 | dac | biquad centre at 64 codes | 49 s |
 | master | slave AC at 64 codes, then power-up and eight decisions | 5.1 min |

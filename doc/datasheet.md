@@ -42,12 +42,12 @@ edge starts a step of twenty 500 ns ticks. The master first settles for one whol
 period. In step 0 (zero high) both detector pairs read the limited tone, and the preamplifier
 ahead of the master's StrongARM stores their held difference at ticks 16 and 17 (store high).
 In steps 1 to 6 the trial bit is set at tick 0, the detectors and coupling capacitors are reset
-during ticks 0 to 7 and track during ticks 8 to 15. From tick 16 the detectors are off and each
-pair's two hold capacitors are shorted together, so each holds the mean of its two peaks. The
-StrongARM compares the two means at tick 17, and the trial bit is cleared if the replica's
-swing is the larger. After step 6 cal_done rises, the master is powered down and the slicer's
-clock starts. The search ends 82 us after rst_n rises with the bench clocks (calib bench,
-schematic, every corner, CI).
+during ticks 0 to 6 and track during ticks 7 to 15, which is one tone period and a tick for the
+release to settle. From tick 16 the detectors are off and each pair's two hold capacitors are
+shorted together, so each holds the mean of its two peaks. The StrongARM compares the two
+means at tick 17, and the trial bit is cleared if the replica's swing is the larger. After step
+6 cal_done rises, the master is powered down and the slicer's clock starts. The search ends
+82 us after rst_n rises with the bench clocks (calib bench, schematic, every corner, CI).
 
 | Calibration register | Reset value | Description |
 |---|---|---|

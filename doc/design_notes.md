@@ -678,3 +678,226 @@ a scratch deck is named.
   edges, or 3 to 6 with the threshold 3 sigma of mismatch lower (threshold sigma 1.9 to 2.1 mV
   in 40 kit-mismatch seeds, scratch DC deck). The model bench's listening run now ends with no
   edge at all, which its edge reader first refused.
+
+## Tuning master, third cut: track window and phase
+
+The logic now holds the detectors in reset for seven ticks (3.5 us) and lets them track for
+nine (4.5 us), so every detector sees one whole tone period after its release transient. The
+Icarus bench requires nine tracking ticks before every strobe and the store, and 26 ticks of
+reset from release to the end of step 0 (47 of 47 cases on RTL and gates). The master bench
+follows the same sequence.
+
+The master bench at tt over eight tone delays (schematic, second cut's detectors and square,
+`signoff sim` on scratch configurations that pass `--tone-delay`):
+
+| Tone delay, us | 0 | 0.5 | 1.0 | 1.5 | 2.0 | 2.5 | 3.0 | 3.5 |
+|---|---|---|---|---|---|---|---|---|
+| 4 us track (second cut) | -2.91 | -1.96 | +0.76 | +10.50 | -2.86 | -1.92 | +0.71 | +10.48 |
+| 4.5 us track | -1.96 | +0.67 | +10.24 | -1.91 | -1.88 | +0.71 | time-out | -1.89 |
+
+- **The longer track did not remove the bad phase, it moved it.** The delay that reads about
+  +10% is the one whose release falls 0.2 us after a square edge, and with the release half a
+  microsecond earlier it moved from 1.5 us to 1.0 us. The run at 3.0 us stopped at its 30
+  minutes on a machine running some fifteen simulations, and was not repeated.
+- **A single detector does not explain it.** On the detector shape bench, released at the same
+  phases (lead 0.2 us), the second cut's holds move by up to 1.5 mV over the sixteen cases at
+  tt, but the sums that the master compares do not: the two square-side holds that are
+  released together (p0 with p4, p1 with p5, and so on) add to 16.65 to 16.81 mV of error and
+  the two replica-side holds to 15.66 to 15.74 mV, at every phase. D7, which moves by 0.9% of
+  the swing on that bench, still left the master's jump (next section).
+- **Nor does the replica's load step at release.** With an ideal unity buffer between each
+  replica output and its coupling capacitor (diagnostic scratch copy only), the lock read
+  +3.91% at 1.0 us and -7.44% at 1.5 us, against +10.24% and -1.91% without it. The buffer
+  moves the lock but leaves the jump between the two delays (11.4% against 12.2%).
+- **What is left** is in the master around the detectors and not yet found: the four
+  detectors' charge into the shared vref at release, the share switches, and the replica's
+  re-centring after each code step, which depends on where the release falls on the triangle.
+- The master bench's default delay is now 1.0 us, its worst at tt with the 4.5 us track.
+- The centre bench at tt, slow_cold and fast_hot with the 4.5 us track calibrated to codes 30, 31
+  and 37, with centre errors of 3.29%, 0.67% and 3.13% (`signoff sim ... centre --samples 0`,
+  schematic, tone delay 0.3 us), against 3.29%, 0.53% and 1.99% in the CI run of c7e979a.
+
+## Tuning master, third cut: detectors
+
+The detector shape bench (`benches/detector_shape.sp`, row `detector_shape`) holds sixteen
+copies of one detector, each with the master's coupling capacitor, clamp, pass gates and a
+holdamp as its load. Eight read the tap's square with its 200 ns edges, and eight read a
+replica triangle of about 80 mV peak to peak whose current follows the same 200 ns edges, so
+its cusps are as round as in the master. The copies are released at eight phases of the tone,
+0.5 us apart and starting 0.2 us after a square edge, which are the phases that the master
+bench's tone delays give, and each is read 4.5 us after its release. The bench prints each hold less the largest input seen
+after release (from 50 ns on, past the clamp's own charge), and the spread of all sixteen in %
+of the swing at the detector's input. It runs in about 35 s a corner.
+
+The second cut's detector gives 3.66% at tt, 3.31% at slow_cold and 4.72% at fast_hot
+(schematic, the bench's deck on scratch copies), against 0.3%. With the releases on the square's
+edges instead (lead 0) it gave 3.68%, 3.27% and 4.38%, and halving the largest step (2 ns to
+1 ns) moved tt from 3.6796% to 3.6775%. A first version of the bench drove the replica side
+with a square current of 5 ns edges, which makes sharp cusps that the master never sees, and it
+read the largest input from the release instant, which counts the clamp level before the
+clamp's charge settles. Both were changed before any figure here was taken.
+
+We read the waveforms of the second cut and of each attempt below. Five mechanisms set the
+spread.
+
+- **Release pedestal.** The amplifier's output is parked at vdd through the reset, so at release
+  the charging copy conducts until the loop closes, and the hold jumps above a flat input. A
+  detector released on a plateau keeps that jump, one released below it does not.
+- **Tracking offset that follows the rectifier.** The output mirror's copy sits at the
+  rectifier's gate voltage, which moves by about 90 mV a decade of charging current, so the
+  balance point moves with the current. The second cut holds 5 to 9 mV above its input at tt.
+- **Chasing.** The 50 um2 input device's gate capacitance ties the floating coupled node to the
+  tail, which follows the hold, so the input node is dragged up behind the hold and the
+  coupling ratio is only about 0.6. A 4 um2 input pair raised the swing at the detector from
+  36 mV to 62 mV and took most of the phase dependence with it. The detector's offset is stored
+  in step 0, so the larger offset of the small pair is not lost accuracy.
+- **Logarithmic creep.** The rectifier's current cannot fall faster than its own gate node can
+  rise, and each e-fold of current costs a charge of about C_out nVt on the hold, C_out being
+  the capacitance of the rectifier node. A plateau's approach starts from about 1 uA and decays
+  for many e-folds, while a cusp's reversal cuts the rectifier at once, so a plateau reads high
+  and keeps rising with its dwell. A larger hold (4 pF), a smaller node and a long, narrow
+  rectifier reduce it.
+- **No cut-off when hot.** A DC sweep of the best attempt (D7) with the hold above its input
+  still charged 8.5 nA at +2 mV and 0.6 nA at +20 mV at fast_hot, because the output copy
+  cannot lift the rectifier's gate closer than about 0.15 V to vdd, where a hot
+  transistor still conducts. Rectifiers whose sources sit one diode below vdd (D8) or whose two
+  devices are stacked (D5) are off within 2 mV at fast_hot, but at slow_cold they leave the
+  output stage no headroom.
+
+Attempts, each on the shape bench with lead 0 at the three corners (schematic, scratch copies
+of the cell, with the hold reset 5 mV below the clamp level from a bench source unless noted):
+
+| Attempt | Detector | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| D0 | second cut (product) | 3.68 | 3.27 | 4.38 |
+| D1 | cascoded output copies, 0.3 by 0.5 um rectifier, 4 uA tail, 1 pF | 4.16 | 3.99 | 6.55 |
+| D2 | 8 uA tail, 2 pF, 0.15 by 0.5 um rectifier with a 125 nA pull-up, sourcing copy uncascoded, 8 by 0.5 um input devices | 2.04 | 1.02 | 6.68 |
+| D3 | D2 with 8 by 4 um PMOS loads | 1.82 | 0.99 | 6.69 |
+| D4 | D3 with a 4 pF hold | 1.33 | 0.61 | 5.21 |
+| D5 | D4 with a two-device rectifier, a cascoded sourcing copy and no pull-up | 0.59 | 66.9 | 1.59 |
+| D6 | D4 with a 0.15 by 2 um rectifier | 1.02 | 0.57 | 3.34 |
+| D7 | D4 with a 0.15 by 4 um rectifier | 0.83 | 0.53 | 2.61 |
+| D8 | D7 with the rectifier's sources one diode below vdd | 6.38 | 87.7 | 1.05 |
+| D9 | D7 reset to the clamp level, with a 6.5 um cap_cmim from the reset line to the hold (`doc/attempts/peakdet_d9.spice`) | 0.92 | 0.59 | 2.57 |
+
+D5 and D8 do not charge at slow_cold (holds 4 to 54 mV below their input). Larger tails (16 uA)
+and a 2 pF or 8 pF hold with D7's rectifier read worse at every corner. D9 on the final bench
+(lead 0.2 us) reads 0.90%, 0.55% and 3.40%, and its loop keeps 62, 61 and 68 degrees of phase
+margin on the detector bench. D7 draws about 20 uA a detector while pd is low.
+
+None of the attempts meets 0.3% at fast_hot, so the product keeps the second cut's detector and
+the row stays pending. D7 in the master (master bench at tt, schematic, scratch copy, the
+second cut's 4 us track) read -9.00%, -8.92%, -6.80%, +2.52% and -8.98% at tone delays 0, 0.5,
+1.0, 1.5 and 2.0 us, and D3 read -6.59%, -5.73%, +3.32% and +3.33% at 0, 1.0, 1.5 and 3.5 us,
+against -2.91% to +10.50% for the second cut. A detector that reads a plateau and a cusp alike
+on its own bench therefore leaves most of the master's phase dependence in place (previous
+section).
+
+## Tuning master, third cut: square and replica
+
+The square and the replica below were built on a scratch copy of the master and are not in the
+product yet, for the reasons at the end of this section. In that copy the limiter's second stage
+ends in a NAND latch. Each mirror output (out2a, out2b) drives an
+inverter with a weak, long pull-up whose threshold lies below the lowest high level of the
+mirror output (0.57 V at fast_hot). The latch is set by out2b's rising edge and reset by
+out2a's, so both edges of the square come from the same kind of transition in matched copies.
+Each latch output drives lev_a or lev_b through an inverter, and sq_p and sq_n are NORs of
+those levels with pd, so both squares rest at vss while the master is down.
+
+The replica has a DC servo. Two degenerated sense pairs with crossed inputs read the middles of
+the split hold resistors and drive the two ends of a loop filter (1.8 pF across the pair, 5.4
+Mohm from each end to vcm). The filter's difference steers 0.5 uA between rin_p and rin_n, which
+sit 20 kohm behind the divider's replica taps, so the correction is referred to the input and
+holds at every code.
+
+Figures below come from two scratch decks built from the cell's own sections. The limiter deck
+holds the limiter and logic levels with 70 fF on lev_a, lev_b, sq_p and sq_n, and the tone of
+the master bench (0 to 0.1 V through 10 kohm, 5 ns edges, 150 fF pad). The replica deck holds
+the limiter, divider, replica and servo at code 32, with 150 fF coupling on each replica output
+and tap, after the master bench's supply ramp. Both use the kit's corner and mismatch libraries
+with the seed option that signoff writes.
+
+### Square edges
+
+| Corner | lev_a, lev_b 10-90% | sq_p, sq_n rise / fall | sq_p against sq_n at vdd/2 | Duty of sq_p - sq_n | Latch release margin |
+|---|---|---|---|---|---|
+| tt | 0.51 ns | 0.61 / 0.64 ns | 0.12 ns | 49.993% | 20.4 ns |
+| slow_cold | 0.77 ns | 0.90 / 0.95 ns | 0.17 ns | 50.047% | 14.6 ns |
+| fast_hot | 0.42 ns | 0.45 / 0.52 ns | 0.09 ns | 49.994% | 27.4 ns |
+
+The same deck with the second cut's logic levels gave a lev_a rise of 134 ns at tt (123 ns at
+slow_cold, 147 ns at fast_hot), 73 ns between the phases' crossings, and both squares low for
+3.7% of every period. The limiter's own current with pd high is 1.26 nA at tt, 0.75 nA at
+slow_cold and 32 nA at fast_hot (26 nA with the second cut's logic levels).
+
+- **A single chain from out2a gave a duty cycle of 50.42% at tt.** The mirror output rises and
+  falls over some 50 ns, and the skewed inverter switched near 0.3 V on its falling edge but
+  near 0.43 V on its rising one, 18 ns apart. The latch takes its two edges from the rising
+  edges of the two copies, which cross the same threshold at the same rate.
+- **The set input chatters at fast_hot.** As out2b crosses the threshold slowly, set_b falls,
+  rises for about 0.5 ns and falls again. The latch is already set by then and ignores it.
+- **The release must come before the other copy's edge.** A release comes through the weak
+  pull-up after the mirror output has fallen, and the margin in the table is the time from it to
+  the other input's assertion. An overlap would hold both latch outputs high and delay one phase.
+
+### Replica offset
+
+| Run (tt, 40 seeds) | Output DC mean | Sigma | Worst | Change over the step 1 track, worst |
+|---|---|---|---|---|
+| no servo | -5.6 mV | 54.6 mV | 104.1 mV | -1.13 mV |
+| servo | +1.0 mV | 7.3 mV | 20.6 mV | +3.57 mV |
+
+The output DC is the mean of rep_p - rep_n over the last two tone periods of a 70 us run, and
+the last column is the mean over 40 to 44 us less that over 36 to 40 us, which straddles step 1's
+track window of the master bench.
+
+- **The loop cannot settle faster than the replica.** The correction reaches the output
+  through the replica's own pole (6.4 Mohm on 1.2 pF), and a loop that keeps its effect at
+  250 kHz small adds a second slow pole, so it rings with an envelope of about twice that time
+  constant. At step 1 the output is still moving by up to 3.6 mV within the track window, three
+  times the change without a servo. Settling within one clk_sar period would need a switched
+  scheme, such as an auto-zero with the replica's input shorted and the square restarted at
+  an edge with half its amplitude for one half period. This is open.
+- **Loop filter capacitors to ground started from zero.** With 3 pF from each end to vss and 10
+  Mohm to vref, both ends took about 30 us to reach their level, the steering pair sat starved
+  below its gate range, and the replica output swung to -220 mV after power-up. One capacitor
+  across the pair lets the common mode follow within a few us.
+- **Steering into the divider's 2 kohm taps needed 3 uA**, and the return mirror, whose copy
+  sits at another drain voltage, then fed 1.15 uA more than the pair sank, which lifted the
+  replica's input common mode by 110 mV. 20 kohm in series with the ota gates gives 10 mV of
+  range on 0.5 uA, and moves the input pole to about 90 MHz.
+- **An undegenerated sense pair on the full output rectified the triangle.** Its tail of 12 nA
+  clipped on the 85 mV swing and left -9 mV of output DC at the nominal point. The pairs now
+  read half the swing at the hold middles, degenerated by 2 Mohm.
+- **One sense stage had a systematic offset of 9%.** Its mirror output sits 0.3 V below the
+  diode, and with no input the filter node settled 21.9 mV above vcm (scratch DC deck, tt), which
+  is 8 mV at the hold middles and 17 mV at the output. Longer devices only brought it to 5%. A
+  second stage with crossed inputs on the filter's other end cancels it, and the nominal output
+  DC is then +0.08 mV.
+
+### Master bench
+
+The master bench at tt (`signoff sim ... master --corner tt --samples 0`, schematic, tone delay
+1.5 us) still locks, and every decision agreed with the sign of the comparator's input.
+
+| Figure | Second cut | Latched square and servo |
+|---|---|---|
+| lock_error_pct | +10.50 | -6.82 |
+| lock_code (ideal 31.86) | 40.78 | 26.08 |
+| replica_dc_mv, mean (worst) | 0.25 (5.44) | -0.26 (4.32) |
+| slope_mv_per_code | 14.51 | 14.56 |
+| master_pd_na | 14.69 | 16.34 |
+
+- **The lock moved by 14.7 codes.** The second cut's squares were both low for 3.7% of every
+  period, which shortened the replica's drive, and the divider was centred with that loss in it.
+  The servo also raises the replica's gain at 250 kHz (AC deck, code 32, against the same
+  replica with the steering switched off) by 2.4% at tt, 2.0% at slow_cold and 2.4% at
+  fast_hot. As an admittance that is -2.35%, -1.90% and -2.33% of the output node's capacitive
+  admittance, with a conductance of -1.0%, -1.2% and -0.6%. The sense pair's gates on the hold
+  middles add another 1.2% at tt. The divider's ratio has not been centred again, and the phase
+  spread of the earlier attempts is still there, so the lock at the other tone delays and
+  corners is not known yet.
+- **Not taken yet.** The latched square and the servo change the lock by 14.7 codes at tt, so
+  the divider must be centred again and the master bench run over its tone delays, corners and
+  samples before the channel's calibration can use them, and the servo misses its settling.
+  The drawn master would also need both, since the layout is redrawn next.
