@@ -796,8 +796,9 @@ section).
 ## Tuning master, third cut: square and replica
 
 The square and the replica below were built on a scratch copy of the master and are not in the
-product yet, for the reasons at the end of this section. In that copy the limiter's second stage
-ends in a NAND latch. Each mirror output (out2a, out2b) drives an
+product yet, for the reasons at the end of this section. The copy's changes to the master and its
+layout script are kept as `doc/attempts/cal_master_square_servo.patch`. In that copy the
+limiter's second stage ends in a NAND latch. Each mirror output (out2a, out2b) drives an
 inverter with a weak, long pull-up whose threshold lies below the lowest high level of the
 mirror output (0.57 V at fast_hot). The latch is set by out2b's rising edge and reset by
 out2a's, so both edges of the square come from the same kind of transition in matched copies.
