@@ -312,8 +312,84 @@ minutes). Every sample locked.
 - The replica's output DC passes R2's 100 mV in 3 of 40 samples (worst 137.5 mV), against
   under 6 mV without mismatch. Its hold resistors set the DC gain, and the replica otas' input
   offsets ride on it.
-- The split of the sigma between the detectors and comparator, the replica against the slave,
-  and the divider, with mismatch on one group at a time, was not run.
+- The split of this sigma by device group is in the next section.
+
+### Sigma split by device group
+
+We ran the master bench at tt again with the kit's mismatch on one device group at a time and
+`mm_ok=0` on every other kit device (schematic with the estimated wire loads, cells of commit
+a73a119, which are those of aae4ce1, the bench's tone delay of 1.5 us, signoff's seeds 1 to 12
+for each of the first four groups). The groups are:
+
+- Detectors and comparator: the four peakdet cells, both holdamp stages, the StrongARM, the
+  storage and kickback caps with the storage pass gates, the six coupling clamps, the input
+  selection gates and the sharing switches.
+- Replica: the five otas xr1 to xr5, C_r (xcrp, xcrn) and the hold resistors xrhp and xrhn.
+- Divider: the six legs xrd1p to xrd1n, the tap caps xctp and xctn and the six coupling caps.
+- Slave and DAC: the slave biquad (its otas, caps and input resistors), dac and bias.
+- Other: the rest of cal_master (limiter, logic levels, decode, local bias gates, the vref
+  follower and its divider, the comparator's clock and output gates). It had no mismatch in
+  the four group runs and was run on its own afterwards in fewer samples.
+
+| Group | Samples | lock_error_pct mean | Sigma | Sigma, codes | Replica DC sigma, mV | Replica DC worst, mV |
+|---|---|---|---|---|---|---|
+| Detectors and comparator | 12 | +10.59% | 0.66% | 0.56 | 0.03 | 0.3 |
+| Replica | 12 | +10.83% | 1.00% | 0.85 | 30.3 | 58.1 |
+| Divider | 12 | +9.38% | 2.15% | 1.83 | 0.2 | 0.6 |
+| Slave and DAC | 12 | +10.18% | 0.82% | 1.15 | 0.07 | 0.5 |
+| Four groups, variances added | | | 2.60% | | 30.3 | |
+| Other | 9 | +11.74% | 4.83% | 4.11 | 0.9 | 2.4 |
+| Five groups, variances added | | | 5.49% | | 30.3 | |
+| Every device (previous section) | 40 | +9.50% | 3.77% | 3.23 | 56.2 | 137.5 |
+| No mismatch | | +10.50% | | | | 0.2 |
+
+Sigma in codes is that of the lock code less the slave's ideal code. Replica DC is the bench's
+replica_dc_mv, the mean over the tested steps, and its worst is the largest magnitude over the
+samples. Every sample of every group locked. The four groups took two search runs in every
+sample and lay outside the master's own 5% in every one.
+
+- The four groups do not add up. Their variances give 2.60% against 3.77% with every device
+  in mismatch, about half of the variance. The rest of cal_master alone gives 4.83%, more than
+  every device together, and the five groups add to 5.49%. A variance from 9 or 12 samples is
+  only known to within about a factor of two either way, and the other group's is set by a
+  few far samples, so the split is firm on its order and not on its sum.
+- The other group is the largest term, and it moves the lock in jumps. Of its nine samples six
+  lie at +10.4% to +11.7%, near the nominal figure, three at +16.0% to +17.1% (three search
+  runs each) and one at +1.26% (one search run). The spread then looks like the tone-phase
+  term switching with the timing of the square, and not like a Gaussian offset. The limiter
+  and the logic-level stages are the likely devices, but the group was not split further.
+- The divider is the largest of the four. Its mean is also 1.1% below the nominal figure, as
+  is the mean with every device in mismatch. The ratio of the inner legs (near 290 um2 each,
+  0.3% of rhigh mismatch a leg) accounts for only about 0.25%. The outer legs leave the sum of
+  the two tap swings alone but move each tap's own 77 mV swing by about 4.5% rms against the
+  other, which is a candidate. The group was not split further.
+- In the slave and DAC group the slave's ideal code itself moved by 5.4 codes rms (20.2 to
+  37.3), and the lock code followed it (6.5 codes rms), so the replica tracks the slave through
+  the DAC's and the bias's mismatch to 1.15 codes.
+- The replica's own devices give a DC sigma of 30.3 mV (one step at 65.0 mV), about 29% of the
+  variance seen with every device in mismatch, while the lock moves by only 1.0% with it. No
+  other group moves the replica's DC by more than 2.4 mV, so the rest of the 56.2 mV is not
+  explained by any one group.
+- With offset storage the detectors and the comparator add 0.56 codes rms.
+- A device with `mm_ok=0` takes no random draw, so a seed gives other device values than in
+  the run with every device in mismatch. The groups are independent draws, and their samples
+  do not pair up with that run's.
+- With `mm_ok=0` an rhigh sits at the mean of the kit's mismatch model, which is one standard
+  deviation of each of its local variations (rsh, w and l) off the typical model, 0.6% more
+  resistance for w=1u and l=50u. The slave's ideal code in the groups without slave mismatch
+  was still the nominal 31.863.
+
+The runs used `tools/mismatch_split.py`, a command bench that rewrites $SIGNOFF_NETLIST and the
+composed decks with `mm_ok=0` outside one group, puts the replica's otas on a renamed copy of
+the ota cell, and then runs the master bench unchanged. A scratch configuration gave each
+group a bench such as `python3 -m tools.mismatch_split divider --centres FILE` with the master
+bench's cells and a sigma row on its lock_error_pct, and we ran `signoff sim SCRATCH.toml
+split_detectors split_replica split_divider split_slave --corner tt --samples 12 -j 3`. The
+groups without slave mismatch ran the slave's AC sweep once and read the centres from FILE
+after that, because they do not change. The search runs are the bench's own. The four groups
+took 172 minutes with three runs at a time (about 10.5 minutes a sample, with other jobs on the
+machine), so we ran 12 samples a group instead of 40. The other group (`mismatch_split other`,
+seeds 1 to 9) took 44 minutes more.
 
 ### Tone-timed release of the detectors
 
@@ -365,7 +441,7 @@ slow_cold, 4.4 at fast_hot):
 | Tone phase at release | about 11 (13.4%) | | measured at tt, the dominant term |
 | Cusp against plateau over corners | | | about 9.8% from corner to corner |
 | Large-signal and leakage loss of the replica | | about 0.5 | x near 9.5 at tt and 6.5 at fast_hot |
-| Replica against slave | not separated | | no run |
+| Replica against slave | 0.85 and 1.15 | | lock codes rms with mismatch on the replica, or on the slave and DAC, alone (Sigma split by device group) |
 
 Offset storage turned the comparator's offset from about nine codes into a fraction of one.
 What is left is systematic and set by the peak detector's dwell, which storage cannot see
