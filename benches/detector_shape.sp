@@ -2,15 +2,11 @@ teatunewake detector shape bench: a plateau and a cusp held at eight release pha
 
 .param period=4u start=4u lead=0.2u
 
-* SQUARE SIDE
-* The divider's tap swings 6.4% of the supply between its plateaus, behind about 103 kohm
-* with its 2 pF, and reaches the detector through the coupling capacitor, the clamp and the
-* always-on pass gates of the master.
-.subckt plateau_probe vdd vss vref nbias pbias det hold release=0
-vtap source vss pulse({0.468*vdd} {0.532*vdd} {period/2-lead} 5n 5n {period/2-5n} {period})
-rtap source tap 103k
-ctap tap vss 2p
-xcouple tap in cap_cmim w=10u l=10u
+* DETECTOR PATH
+* The master's coupling capacitor, clamp and pass gates (one on, one off), the detector, and a
+* holdamp as its load. The clamp and the hold are released at start plus release.
+.subckt detector_path vdd vss vref nbias pbias source det hold release=0
+xcouple source in cap_cmim w=10u l=10u
 xwire in vss cparasitic c=5f
 xclamp in rst vref vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xpassn in vdd det vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
@@ -23,13 +19,22 @@ vpark parkdrive vss pulse(0 {vdd} {start+release} 1n 1n 1 2)
 rpark parkdrive parkb 1k
 xdet vdd vss det hold hold vref nbias rst vdd parkb peakdet
 xload vdd vss hold vref vref vref loadp loadn pbias holdamp
+.ends detector_path
+
+* SQUARE SIDE
+* The divider's tap swings 6.4% of the supply between its plateaus, behind about 103 kohm
+* with its 2 pF.
+.subckt plateau_probe vdd vss vref nbias pbias det hold release=0
+vtap source vss pulse({0.468*vdd} {0.532*vdd} {period/2-lead} 5n 5n {period/2-5n} {period})
+rtap source tap 103k
+ctap tap vss 2p
+xpath vdd vss vref nbias pbias tap det hold detector_path release={release}
 .ends plateau_probe
 
 * REPLICA SIDE
 * The replica's current follows its input, the inner tap, which has the tap's 200 ns edges,
 * so the triangle's cusps are as round as in the master. Into C_r and its hold resistor it
-* makes about 80 mV peak to peak, and the detector reads it through the coupling capacitor,
-* the clamp and the selected pass gate of the master.
+* makes about 80 mV peak to peak.
 .subckt cusp_probe vdd vss vref vcm nbias pbias det hold release=0
 vdrive source vss pulse({0.032*vdd} {-0.032*vdd} {period/2-lead} 5n 5n {period/2-5n} {period})
 rdrive source drive 103k
@@ -40,19 +45,7 @@ grep vss rep value={1.2u/vdd*v(drive)*v(step)}
 xcrep rep vss cap_cmim w=25.7u l=25.7u
 xrhold rep vcm vss rhigh w=0.5u l=2160u
 xwirerep rep vss cparasitic c=20f
-xcouple rep in cap_cmim w=10u l=10u
-xwire in vss cparasitic c=5f
-xclamp in rst vref vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xpassn in vdd det vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xpassp in vss det vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xoffn vref vss det vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xoffp vref vdd det vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-vrst rstdrive vss pulse({vdd} 0 {start+release} 1n 1n 1 2)
-rrst rstdrive rst 1k
-vpark parkdrive vss pulse(0 {vdd} {start+release} 1n 1n 1 2)
-rpark parkdrive parkb 1k
-xdet vdd vss det hold hold vref nbias rst vdd parkb peakdet
-xload vdd vss hold vref vref vref loadp loadn pbias holdamp
+xpath vdd vss vref nbias pbias rep det hold detector_path release={release}
 .ends cusp_probe
 
 * SUPPLY AND BIAS

@@ -142,8 +142,9 @@ yet, the row says so.
      - Without offset storage the detectors and comparator give 1.8% to 2.2% sigma.
      - serious
      - Offset storage, ratio-setting divider legs of about 290 um2 each.
-     - 40-sample master run with mismatch split by group, not made (pending). The 40-sample
-       centre row is run by CI.
+     - master bench split by device group (12 samples a group, design notes): detectors and
+       comparator 0.66%, replica 1.00%, divider 2.15%, slave and DAC 0.82%, and the rest of
+       the master 4.83% (9 samples). The 40-sample centre row is run by CI.
    * - R15
      - The burst bench and the whole CI run did not fit their time.
      - serious

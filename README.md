@@ -35,18 +35,21 @@ The figures come from three runs, named in the last column:
   rows failing.
 - master: the master bench (`signoff sim signoff/teatunewake.toml master`), tone delay 0, on
   the master of commit e1965ab with the 4 us track.
-- track: `signoff sim` runs of each bench at each corner (`--samples 0`) on this commit's
-  schematic, with the detectors reset for 3.5 us and tracking for 4.5 us, before its CI run.
+- track: `signoff sim` runs of each bench at each corner (`--samples 0`) on the schematic with
+  the detectors reset for 3.5 us and tracking for 4.5 us, before commit 8acfcca.
+- CI2: the clean-clone `.ci/run` of commit 8acfcca (4.5 us track), which passed in 83 minutes
+  while three runs of another analysis shared the eight cores. The channel's run and the
+  master's ended SIGNOFF OPEN, with only pending rows failing.
 - sweep: `make model-sweep RUNS=build/signoff/teatunewake` on the CI run's model folders.
 
 | Figure (bench) | Limit | View | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| Centre error after calibration, % (centre) | at most 5 | schematic | 3.29 | 0.67 | 3.13 | track |
-| Calibrated code (centre) | unrailed | schematic | 30 | 31 | 37 | track |
+| Centre error after calibration, % (centre) | at most 5 | schematic | 3.29 | 0.67 | 3.13 | CI2 |
+| Calibrated code (centre) | unrailed | schematic | 30 | 31 | 37 | CI2 |
 | Uncalibrated centre error at code 32, % (centre) | printed | schematic | 0.95 | 1.87 | 2.56 | CI |
 | Rejection at 125 kHz, dB (centre) | at least 12 | schematic | 15.77 | 15.73 | 17.24 | CI |
 | Rejection at 500 kHz, dB (centre) | at least 12 | schematic | 17.37 | 17.38 | 16.20 | CI |
-| Centre error in 40 mismatch samples at tt, worst, % (centre) | at most 8 | schematic | **12.44** (3 of 40 over 8) | | | CI |
+| Centre error in 40 mismatch samples at tt, worst, % (centre) | at most 8 | schematic | **12.44** (2 of 40 over 8) | | | CI2 |
 | cal_done after reset release, us (calib) | at most 100 | schematic | 82.0 | 82.0 | 82.0 | CI |
 | Calibrated code, whole channel (calib) | unrailed | schematic | 30 | 31 | 37 | track |
 | Listening current, uA (calib) | at most 25 at tt | schematic | 15.5 | 13.2 | 19.0 | CI |
@@ -56,7 +59,7 @@ The figures come from three runs, named in the last column:
 | function_ok (burst, both runs) | 1 | schematic | 1 | 1 | 1 | CI |
 | Master lock against the slave's ideal code, % (master) | within 5 | schematic | -2.91 | +0.23 | +3.65 | master |
 | Master lock over eight tone delays at tt, % (master) | within 5 | schematic | **-1.96 to +10.24** (seven of eight delays) | | | track |
-| Hold error spread over plateau, cusp and eight release phases, % of swing (detector_shape) | at most 0.3 | schematic | **3.66** | **3.31** | **4.72** | track |
+| Hold error spread over plateau, cusp and eight release phases, % of swing (detector_shape) | at most 0.3 | schematic | **3.66** | **3.31** | **4.72** | CI2 |
 | Master lock, % (master, signoff/cal_master.toml) | within 5 | extracted | **no lock** (cmp 0 at codes 28 to 52, input -760 to -787 mV) | **no lock** (cmp 0 at codes 25 to 49, input -229 to -344 mV) | **no lock** (cmp 0 at codes 29 to 53, input -653 to -659 mV) | CI |
 | Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | RTL and gates | 0 and 0 | | | CI |
 | Calibrated centre, model against schematic, % (model) | at most 2 | model | 0.0084 | 0.0006 | 0.208 | CI |
