@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 plan, and each fault below was shown with a concrete failing case. A second reading of the plan
 against the specification added the cases C1 to C3. After the first landing, its figures and
 a second review of the comparison gave R9 to R18, and a third review, of a draft third cut and
-of the landed design's runs, gave R19 to R24 and R26. The table keeps the failing case, its
+of the landed design's runs, gave R19 to R31. R25 and R27 to R31 are not worked on yet, and
+their rows say so. The table keeps the failing case, its
 severity, the fix and the test or run that covers it. Where that run is not built or not run
 yet, the row says so.
 
@@ -220,6 +221,14 @@ yet, the row says so.
        and 4.72%, and none is taken yet. A single detector does not show the master's +10%
        phase, which follows the release's phase relative to the square's edges.
      - ``detector_shape`` row (pending) and the master bench over eight tone delays
+   * - R25
+     - At -42 dBm the preamp limits at about plus or minus 209 mV, twenty times the OTA's
+       linear range, so the biquad's cells switch and 125 kHz and 500 kHz sit only 9.8 and
+       11.8 dB below 250 kHz in transient at tt.
+     - serious
+     - Every OTA of the biquad inside its linear range at the largest envelope, then the
+       slicer's threshold set from the linear output. Not built yet.
+     - a transient band-pass bench at the -42 dBm envelope at each corner, not built yet
    * - R26
      - Centre and rejection come from AC at the calibrated code, and the channel calibrates at
        one tone delay only, while the master moves by over 10% with the delay.
@@ -227,3 +236,39 @@ yet, the row says so.
      - The centre bench is to calibrate at the master's worst delay at each corner.
      - centre bench, at 0.3 us in CI. At the worst delay it was run once on the second cut
        with the 4 us track (+11.43% at fast_hot) and not with the 4.5 us track (pending).
+   * - R27
+     - The model master's offset is the transistor search's own decision point less the
+       slave's ideal code, so the model's code equals the transistors' by construction.
+     - serious
+     - The model's comparison from its equations, with detector and comparator offsets from
+       block runs, against the centre bench's calibrated centre. Not built yet.
+     - model_agreement, and a fault that moves a model figure; not changed yet
+   * - R28
+     - The centre and burst benches calibrate with the tuning blocks alone, which gave code 30
+       at slow_cold where the whole channel gave 29.
+     - moderate
+     - Give that run the whole channel's loads on the shared lines, or take its code. Not
+       changed yet.
+     - With the 4.5 us track both found codes 30, 31 and 37 at tt, slow_cold and fast_hot
+       (scratch runs, design notes), but no bench fails on a difference yet.
+   * - R29
+     - max_step_pct takes the absolute value, so a falling step passes, and the DAC bench
+       drives an unloaded biquad.
+     - moderate
+     - Signed steps with a monotonicity figure, the biquad loaded as in the channel. Not
+       built yet.
+     - dac bench, not changed yet
+   * - R30
+     - The drawn master is placed and routed by a netlist-driven router with a cell-builder
+       library, which needed equalising stubs.
+     - serious
+     - One short script that places the master's devices by name as mirrored groups and
+       draws each wire. Not built yet.
+     - DRC, LVS and the extracted master bench, on the present drawing until then
+   * - R31
+     - The slicer's idle threshold follows rhigh while the band-pass level does not, and
+       idle_edges runs without noise.
+     - moderate
+     - The threshold set from the linear filter's output and its noise, and a listening run
+       with seeded noise. Not built yet.
+     - idle_edges (noiseless) and the model's noise estimate; the seeded run is not built

@@ -21,6 +21,9 @@ EDGE = 1e-9
 # square edge, on a triangle's peak.
 TONE_DELAY = 1.0e-6
 MAX_STEP = 5e-9
+# Ticks of a step, as in cal_logic: the detectors track from TICK_TRACK and share from TICK_SHARE.
+TICK_TRACK = 7
+TICK_SHARE = 16
 OFFSETS = (4, -4, 2, -2, 3, -1, 1, 0)
 
 
@@ -69,12 +72,12 @@ def sequence(codes, supply):
     """Sources for the logic's outputs, and the times that the bench reads."""
     starts = [STEP_ZERO + PERIOD * (index + 1) for index in range(len(codes))]
     done = starts[-1] + 19 * TICK
-    reset = [(STEP_ZERO + 7 * TICK, 0)]
-    share = [(STEP_ZERO + 16 * TICK, 1)]
+    reset = [(STEP_ZERO + TICK_TRACK * TICK, 0)]
+    share = [(STEP_ZERO + TICK_SHARE * TICK, 1)]
     strobe = []
     for start in starts:
-        reset += [(start, 1), (start + 7 * TICK, 0)]
-        share += [(start, 0), (start + 16 * TICK, 1)]
+        reset += [(start, 1), (start + TICK_TRACK * TICK, 0)]
+        share += [(start, 0), (start + TICK_SHARE * TICK, 1)]
         strobe += [(start + 17 * TICK, 1), (start + 18 * TICK, 0)]
     reset.append((done, 1))
     share.append((done, 0))
@@ -83,7 +86,7 @@ def sequence(codes, supply):
         pwl("vshare", "sharedrive", share, supply, False),
         pwl("vstrobe", "strobedrive", strobe, supply, False),
         pwl("vzero", "zerodrive", [(starts[0], 0)], supply, True),
-        pwl("vstore", "storedrive", [(STEP_ZERO + 16 * TICK, 1), (STEP_ZERO + 18 * TICK, 0)], supply, False),
+        pwl("vstore", "storedrive", [(STEP_ZERO + TICK_SHARE * TICK, 1), (STEP_ZERO + 18 * TICK, 0)], supply, False),
         pwl("vpd", "pddrive", [(done, 1)], supply, False),
     ]
     for bit in range(6):
@@ -107,7 +110,7 @@ def search_run(folder, header, netlist, supply, codes, tone_delay, max_step, nam
         measure.read_table(folder / f"{name}.dat", 8), 4)
     steps = []
     for start, code in zip(starts, codes):
-        track = (time >= start + 7 * TICK) & (time <= start + 16 * TICK)
+        track = (time >= start + TICK_TRACK * TICK) & (time <= start + TICK_SHARE * TICK)
         steps.append({
             "code": code,
             "decision": np.interp(start + 19 * TICK, time, cmp) > supply / 2,
