@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
 plan, and each fault below was shown with a concrete failing case. A second reading of the plan
 against the specification added the cases C1 to C3. After the first landing, its figures and
 a second review of the comparison gave R9 to R18, and a third review, of a draft third cut and
-of the landed design's runs, gave R19 to R31. R25 and R27 to R31 are not worked on yet, and
+of the landed design's runs, gave R19 to R31. R25 and R28 to R31 are not worked on yet, and
 their rows say so. The table keeps the failing case, its
 severity, the fix and the test or run that covers it. Where that run is not built or not run
 yet, the row says so.
@@ -240,9 +240,9 @@ yet, the row says so.
      - The model master's offset is the transistor search's own decision point less the
        slave's ideal code, so the model's code equals the transistors' by construction.
      - serious
-     - The model's comparison from its equations, with detector and comparator offsets from
-       block runs, against the centre bench's calibrated centre. Not built yet.
-     - model_agreement, and a fault that moves a model figure; not changed yet
+     - Model comparison from block-run swings, hold errors and stored offset, against the
+       receiver's centre at the transistors' code.
+     - model_agreement, pending at fast_hot (4.04%), and the printed master_offset rows
    * - R28
      - The centre and burst benches calibrate with the tuning blocks alone, which gave code 30
        at slow_cold where the whole channel gave 29.

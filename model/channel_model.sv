@@ -58,8 +58,13 @@ module channel_model;
   );
 
   tuning_master #(
-    .GM_C_PER_UNIT (`BIQUAD_GM_C_PER_UNIT),
-    .OFFSET_CODES  (`MASTER_OFFSET_CODES)
+    .DRIVE            (`MASTER_DRIVE),
+    .DIVIDER_RATIO    (`MASTER_DIVIDER_RATIO),
+    .SQUARE_COUPLING  (`MASTER_SQUARE_COUPLING),
+    .GAIN_PER_UNIT    (`MASTER_GAIN_PER_UNIT),
+    .REPLICA_COUPLING (`MASTER_REPLICA_COUPLING),
+    .HOLD_SHAPE_ERROR (`MASTER_HOLD_SHAPE_ERROR),
+    .STORED_OFFSET    (`MASTER_STORED_OFFSET)
   ) master (
     .code       (code),
     .strobe     (strobe),

@@ -23,7 +23,7 @@ def test_parameters_of_a_run_folder():
     values = model_sweep.read_parameters(RUN)
     assert values["SLICER_OFFSET"] == pytest.approx(0.66e-3, rel=1e-3)
     assert values["SLICER_GAIN"] == pytest.approx(7.6947, rel=1e-4)
-    assert values["MASTER_OFFSET_CODES"] == pytest.approx(-1.7187, rel=1e-4)
+    assert values["MASTER_DIVIDER_RATIO"] == pytest.approx(6.5903, rel=1e-4)
     assert values["BIQUAD_GM_C_PER_UNIT"] == pytest.approx(18733.8, rel=1e-5)
 
 

@@ -1,8 +1,9 @@
 """Model bench: the real-number model with the corner's parameters, against the transistors.
 
-Short decks at the corner give the model its parameters and give the transistors' own
-calibration. The model then calibrates through the RTL of cal_logic and takes a burst at
--50 dBm in Icarus. Figures named schematic_ come from ngspice, figures named model_ from Icarus.
+Short block decks at the corner give the model its parameters, and the tuning blocks with the
+logic give the transistors' own calibration, whose code the receiver's response is taken at. The
+model then calibrates through the RTL of cal_logic and takes a burst at -50 dBm in Icarus. Figures
+named schematic_ come from ngspice, figures named model_ from Icarus.
 """
 
 import json
@@ -39,6 +40,24 @@ SENSITIVITY_FLOOR_DBM = -100
 NOISE_SEED = 1
 LISTEN_US = 1000
 COMPARISON_LEAD_S = 5e-9
+TONE_PERIOD_S = 4e-6
+REPLICA_CODES = (24, 40)
+REPLICA_ZERO_S = 28e-6
+REPLICA_CHANGE_S = 48e-6
+REPLICA_STOP_S = 80e-6
+# Steps of the logic: 3.5 us of reset, then the detectors track for 4.5 us. In every
+# calibrating run the detectors are released 1.2 us after a tone edge (modulo half a period).
+STEP_PERIOD_S = 10e-6
+RESET_S = 3.5e-6
+TRACK_S = 4.5e-6
+RELEASE_PHASE_S = 1.2e-6
+TONE_DELAY_S = 0.3e-6
+RELEASE_SETTLE_S = 50e-9
+RELEASE_READS = 2
+SHAPE_PHASES = 8
+STROBE_READ_S = 0.4e-6
+TRACK_TICK = 7
+STROBE_TICK = 17
 IVERILOG_MINUTES = 2
 VVP_MINUTES = 5
 
@@ -49,7 +68,8 @@ PARAMETERS = (
     "PREAMP_SECOND_GAIN", "PREAMP_SECOND_LIMIT", "PREAMP_SECOND_HIGHPASS_HZ", "PREAMP_SECOND_LOWPASS_HZ",
     "BIQUAD_GM_C_PER_UNIT", "BIQUAD_QUALITY", "BIQUAD_PEAK_GAIN",
     "SLICER_GAIN", "SLICER_POLE_HZ", "SLICER_OFFSET",
-    "MASTER_OFFSET_CODES",
+    "MASTER_DRIVE", "MASTER_DIVIDER_RATIO", "MASTER_SQUARE_COUPLING", "MASTER_GAIN_PER_UNIT",
+    "MASTER_REPLICA_COUPLING", "MASTER_HOLD_SHAPE_ERROR", "MASTER_STORED_OFFSET",
     "NOISE_FILTER_INPUT",
 )
 
@@ -138,6 +158,137 @@ def change_of_decision(steps):
     return below["code"] + 0.5
 
 
+def check_release_phase(time, strobe, supply):
+    """The calibrating run must release its detectors at the phase that the replica run uses."""
+    for edge in measure.rising_edges(time, strobe, supply / 2):
+        release = edge - (STROBE_TICK - TRACK_TICK) * TICK
+        phase = (release - TONE_DELAY_S) % (TONE_PERIOD_S / 2)
+        if abs(phase - RELEASE_PHASE_S) > 0.05e-6:
+            raise measure.MeasurementError(f"the detectors were released {phase * 1e6:.3f} us after a tone edge, "
+                                           f"not {RELEASE_PHASE_S * 1e6:.3f} us")
+
+
+# MASTER BLOCKS
+
+def code_levels(prefix, code):
+    """The deck parameters that set each bit of a code, as 0 or 1."""
+    if not 0 <= code < CODES:
+        raise measure.MeasurementError(f"code {code} lies outside the DAC")
+    return {f"{prefix}{bit}": code >> bit & 1 for bit in range(6)}
+
+
+def releases(stop):
+    """The last RELEASE_READS releases of the replica run whose track ends before stop."""
+    first = TONE_DELAY_S + RELEASE_PHASE_S
+    found = [first + STEP_PERIOD_S * index for index in range(int(stop / STEP_PERIOD_S) + 1)]
+    found = [release for release in found if release + TRACK_S <= stop]
+    if len(found) < RELEASE_READS:
+        raise measure.MeasurementError(f"fewer than {RELEASE_READS} tracks end before {stop:g} s")
+    return found[-RELEASE_READS:]
+
+
+def track_reading(time, columns, release):
+    """Swings over one track, and each detector input's peak above the clamp level.
+
+    columns are vref, the tap, drive and replica differences and the detector inputs ds_p, ds_n,
+    dr_p and dr_n. The peak is read as the shape bench reads it, from 50 ns after the release to
+    the end of the track.
+    """
+    vref, tap, drive, replica, *inputs = columns
+    window = (time >= release + RELEASE_SETTLE_S) & (time <= release + TRACK_S - 5e-9)
+    if np.count_nonzero(window) < 3:
+        raise measure.MeasurementError(f"the replica run holds no track after {release:g} s")
+    level = float(np.interp(release - 10e-9, time, vref))
+    reading = {name: float(signal[window].max() - signal[window].min())
+               for name, signal in (("tap", tap), ("drive", drive), ("replica", replica))}
+    peaks = [float(signal[window].max()) - level for signal in inputs]
+    reading["square_top"] = 0.5 * (peaks[0] + peaks[1])
+    reading["replica_top"] = 0.5 * (peaks[2] + peaks[3])
+    return reading
+
+
+def replica_figures(time, columns):
+    """Drive, divider ratio, couplings, replica gain per unit and step 0's difference from the replica run.
+
+    Both pairs read the square until REPLICA_ZERO_S, as in step 0, and the replica's pair then
+    reads the replica at two codes. Each stretch is read over its last two tracks, which fall on
+    opposite phases of the tone. The couplings take a pair's mean peak above the clamp level,
+    which is a quarter of the differential peak-to-peak swing times the coupling. The replica
+    gain is a line through zero units, as the tails carry 52 + code units.
+    """
+    time, _ = measure._checked(time, columns[0], "replica_figures")
+    readings = []
+    for stop in (REPLICA_ZERO_S, REPLICA_CHANGE_S, REPLICA_STOP_S):
+        tracks = [track_reading(time, columns, release) for release in releases(stop)]
+        readings.append({name: float(np.mean([track[name] for track in tracks])) for name in tracks[0]})
+    for reading in readings:
+        if min(reading.values()) <= 0:
+            raise measure.MeasurementError("the replica run holds a node without swing")
+    zero, codes = readings[0], readings[1:]
+    units = np.array([BASE_UNITS + code for code in REPLICA_CODES], dtype=float)
+    gains = np.array([reading["replica"] / reading["drive"] for reading in codes])
+    per_unit = float(np.dot(gains, units) / np.dot(units, units))
+    drive = float(np.mean([reading["drive"] for reading in codes]))
+    tap = float(np.mean([reading["tap"] for reading in codes]))
+    square_top = float(np.mean([reading["square_top"] for reading in codes]))
+    return {
+        "drive": drive,
+        "divider_ratio": tap / drive,
+        "square_coupling": 4 * square_top / tap,
+        "gain_per_unit": per_unit,
+        "gain_misfit_pct": float(100 * np.max(np.abs(per_unit * units / gains - 1))),
+        "replica_coupling": float(np.mean([4 * reading["replica_top"] / reading["replica"] for reading in codes])),
+        "square_top": square_top,
+        "replica_tops": [reading["replica_top"] for reading in codes],
+        "step_zero_difference": zero["replica_top"] - zero["square_top"],
+    }
+
+
+def shape_error(text):
+    """A shared pair's hold error on the cusp less that on the plateau, in V, and its spread over phases.
+
+    The two detectors of a pair are released together on opposite phases of the tone, half a
+    period apart, so a pair's error at one release is the mean of the shape bench's phases k and
+    k + 4.
+    """
+    names = [f"hold_error_mv_{shape}{phase}" for shape in "pc" for phase in range(SHAPE_PHASES)]
+    found = figures(text, names)
+    half = SHAPE_PHASES // 2
+    pairs = []
+    for phase in range(half):
+        plateau = found[f"hold_error_mv_p{phase}"] + found[f"hold_error_mv_p{phase + half}"]
+        cusp = found[f"hold_error_mv_c{phase}"] + found[f"hold_error_mv_c{phase + half}"]
+        pairs.append(0.5e-3 * (cusp - plateau))
+    return float(np.mean(pairs)), float(max(pairs) - min(pairs))
+
+
+def comparator_threshold(time, clock, cmp, difference, supply):
+    """The hold difference at which the comparator's decisions turn from low to high on a rising ramp.
+
+    The decision is read STROBE_READ_S after each rising clock edge, and the threshold lies half
+    way between the last low and the first high decision.
+    """
+    decisions = []
+    for edge in measure.rising_edges(time, clock, supply / 2):
+        if edge + STROBE_READ_S > time[-1]:
+            break
+        level = np.interp(edge + STROBE_READ_S, time, cmp)
+        if abs(level - supply / 2) < 0.2 * supply:
+            raise measure.MeasurementError(f"cmp sits at {level:.3f} V after the clock edge at {edge:g} s")
+        decisions.append((float(np.interp(edge, time, difference)), bool(level > supply / 2)))
+    if len(decisions) < 3:
+        raise measure.MeasurementError("the comparator run holds fewer than three decisions")
+    inputs = [value for value, _ in decisions]
+    if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
+        raise measure.MeasurementError("the comparator run's hold difference does not rise at every strobe")
+    changes = [index for index in range(1, len(decisions)) if decisions[index][1] != decisions[index - 1][1]]
+    if len(changes) != 1 or decisions[changes[0]][1] is not True:
+        raise measure.MeasurementError(f"the comparator's decisions change {len(changes)} times, "
+                                       "expected once from low to high")
+    index = changes[0]
+    return 0.5 * (decisions[index - 1][0] + decisions[index][0])
+
+
 # MODEL RUNS
 
 def write_parameters(folder, values):
@@ -189,7 +340,7 @@ def slicer_edges(path):
 
 def read_burst(text, edges_path):
     """Figures of a model run from its printout and its slicer edges, with the edges by cycle."""
-    found = figures(text, ["model_code", "model_cal_time_us", "model_cal_done_us", "model_burst_start_us",
+    found = figures(text, ["model_code", "model_master_change_code", "model_cal_time_us", "model_cal_done_us", "model_burst_start_us",
                            "model_envelope_peak_mv", "model_preamp_peak_mv", "model_bandpass_peak_mv",
                            "model_idle_bandpass_rms_mv"])
     edges = slicer_edges(edges_path)
@@ -271,8 +422,9 @@ def main():
     supply = float(deck.environment("SIGNOFF_VDD"))
 
     # TRANSISTOR CALIBRATION
-    # The tuning blocks and the logic search as in the channel, and the comparator's input is
-    # kept at every strobe for the master's offset.
+    # The tuning blocks and the logic search as in the channel. The comparator's input at every
+    # strobe gives the point where the search's decision turns, which is printed beside the
+    # model's own and sets nothing in the model.
     text = deck.compose(ROOT / "benches/model_cal.sp", header, netlist)
     timed(deck.run, "schematic calibration", text, folder, "model_cal", minutes=20)
     table = measure.read_table(folder / "model_cal.dat", 22)
@@ -286,6 +438,7 @@ def main():
     if measure.railed(code):
         raise measure.MeasurementError(f"the search railed at code {code}")
     change = change_of_decision(steps)
+    check_release_phase(time_axis, strobe, supply)
 
     # SLAVE AT EVERY CODE
     text = deck.compose(ROOT / "benches/master_ac.sp", header, netlist)
@@ -296,6 +449,40 @@ def main():
     ideal = ideal_code(centres)
     quality = measure.quality_factor(sweep[code][:, 0], sweep[code][:, 1])
     peak_gain = float(np.max(sweep[code][:, 1]))
+
+    # TRANSISTORS' CALIBRATED CENTRE
+    # The receiver's response at the calibrated code, as the centre bench takes it.
+    text = deck.compose(ROOT / "benches/centre_ac.sp", header, netlist, {"code_in": code})
+    timed(deck.run, "schematic centre", text, folder, "centre_ac", minutes=10)
+    loaded = measure.read_table(folder / "centre_op.dat", 14)[0, 1::2]
+    if measure.code_from_bits(loaded[1:], supply) != code:
+        raise deck.DeckError("the centre run did not carry the calibrated code")
+    response_table = measure.read_table(folder / "centre_ac.dat", 2)
+    schematic_centre = measure.centre_frequency(response_table[:, 0], response_table[:, 1])
+
+    # MASTER'S REPLICA AND SQUARE
+    # The master at two fixed codes with its detectors tracking, read at the detector inputs.
+    levels = {**code_levels("low", REPLICA_CODES[0]), **code_levels("high", REPLICA_CODES[1]),
+              "t_change": f"{REPLICA_CHANGE_S:.6g}", "t_stop": f"{REPLICA_STOP_S:.6g}",
+              "tone_delay": f"{TONE_DELAY_S:.6g}", "t_release": f"{TONE_DELAY_S + RELEASE_PHASE_S:.6g}",
+              "t_step": f"{STEP_PERIOD_S:.6g}", "t_reset": f"{RESET_S:.6g}", "t_zero": f"{REPLICA_ZERO_S:.6g}"}
+    text = deck.compose(ROOT / "benches/model_replica.sp", header, netlist, levels)
+    timed(deck.run, "schematic replica", text, folder, "model_replica", minutes=10)
+    replica_time, replica_columns = measure.wrdata_columns(measure.read_table(folder / "model_replica.dat", 16), 8)
+    master = replica_figures(replica_time, replica_columns)
+
+    # DETECTORS AND COMPARATOR
+    text = deck.compose(ROOT / "benches/detector_shape.sp", header, netlist)
+    printed = timed(deck.run, "schematic detector shape", text, folder, "detector_shape", minutes=10)
+    hold_shape, hold_shape_spread = shape_error(printed)
+    text = deck.compose(ROOT / "benches/model_comparator.sp", header, netlist)
+    timed(deck.run, "schematic comparator", text, folder, "model_comparator", minutes=10)
+    comparator_time, (clock, decision, difference) = measure.wrdata_columns(
+        measure.read_table(folder / "model_comparator.dat", 6), 3)
+    threshold = comparator_threshold(comparator_time, clock, decision, difference, supply)
+    # Step 0 stores the held difference of the two pairs on the square, and the comparator's
+    # threshold lies on top of that.
+    stored_offset = master["step_zero_difference"] + threshold
 
     # RECEIVER AT THE CALIBRATED CODE
     text = deck.compose(ROOT / "benches/model_receiver.sp", header, netlist, {"code_in": code})
@@ -352,7 +539,13 @@ def main():
         "SLICER_GAIN": slicer_gain,
         "SLICER_POLE_HZ": measure.edge_above(frequency, slicing),
         "SLICER_OFFSET": -state[0] / slicer_gain,
-        "MASTER_OFFSET_CODES": change - ideal,
+        "MASTER_DRIVE": master["drive"],
+        "MASTER_DIVIDER_RATIO": master["divider_ratio"],
+        "MASTER_SQUARE_COUPLING": master["square_coupling"],
+        "MASTER_GAIN_PER_UNIT": master["gain_per_unit"],
+        "MASTER_REPLICA_COUPLING": master["replica_coupling"],
+        "MASTER_HOLD_SHAPE_ERROR": hold_shape,
+        "MASTER_STORED_OFFSET": stored_offset,
         "NOISE_FILTER_INPUT": filter_noise,
     }
     write_parameters(folder, values)
@@ -360,6 +553,7 @@ def main():
     # MODEL
     channel = build(folder, "channel_model", STEP_S, "channel_model")
     found = timed(burst, "model burst", folder, channel, BURST_DBM, "model_burst_50dbm")
+    model_change = found["model_master_change_code"]
     check = burst(folder, channel, CHECK_DBM, "model_burst_42dbm")
     model_code = int(found["model_code"])
     expected = model_centre(gm_c_per_unit, model_code)
@@ -376,8 +570,9 @@ def main():
     single = single_edge_share(folder / "model_listening_edges.dat", listening["model_cal_done_us"] * 1e-6,
                                listening["model_burst_start_us"] * 1e-6)
 
-    schematic_centre = centres[code]
     print("model edges by cycle at -50 dBm: " + " ".join(str(count) for count in found["counts"]))
+    print(f"model_master_offset_codes = {model_change - ideal:.3f}")
+    print(f"schematic_master_offset_codes = {change - ideal:.3f}")
     print(f"centre_diff_pct = {100 * abs(centre / schematic_centre - 1):.4f}")
     print(f"cycles_ok_50dbm = {found['cycles_ok']}")
     print(f"model_code = {model_code}")
@@ -402,7 +597,22 @@ def main():
     print(f"schematic_cal_time_us = {cal_time * 1e6:.3f}")
     print(f"schematic_ideal_code = {ideal:.3f}")
     print(f"schematic_master_change_code = {change:.3f}")
-    print(f"schematic_master_offset_codes = {change - ideal:.3f}")
+    print(f"model_master_change_code = {model_change:.3f}")
+    print(f"schematic_slave_centre_khz = {centres[code] / 1e3:.4f}")
+    print(f"schematic_master_drive_mv = {master['drive'] * 1e3:.4f}")
+    print(f"schematic_master_divider_ratio = {master['divider_ratio']:.5f}")
+    print(f"schematic_master_square_coupling = {master['square_coupling']:.5f}")
+    print(f"schematic_master_gain_per_unit = {master['gain_per_unit']:.6f}")
+    print(f"schematic_master_gain_misfit_pct = {master['gain_misfit_pct']:.4f}")
+    print(f"schematic_master_replica_coupling = {master['replica_coupling']:.5f}")
+    print(f"schematic_master_square_top_mv = {master['square_top'] * 1e3:.4f}")
+    for code_tested, top in zip(REPLICA_CODES, master["replica_tops"]):
+        print(f"schematic_master_replica_top_mv_code{code_tested} = {top * 1e3:.4f}")
+    print(f"schematic_master_hold_shape_error_mv = {hold_shape * 1e3:.4f}")
+    print(f"schematic_master_hold_shape_spread_mv = {hold_shape_spread * 1e3:.4f}")
+    print(f"schematic_master_step_zero_difference_mv = {master['step_zero_difference'] * 1e3:.4f}")
+    print(f"schematic_master_comparator_threshold_mv = {threshold * 1e3:.4f}")
+    print(f"schematic_master_stored_offset_mv = {stored_offset * 1e3:.4f}")
     print(f"schematic_biquad_gm_c_per_unit = {gm_c_per_unit:.6g}")
     print(f"schematic_biquad_khz_per_unit = {gm_c_per_unit / (2e3 * math.pi):.6g}")
     print(f"schematic_biquad_fit_worst_pct = {misfit:.4f}")

@@ -36,8 +36,8 @@ CENTRE_LIMIT_PCT = 8.0
 
 # Spreads measured on the transistors (doc/design_notes.md). The master's mean lock error in
 # that run (+9.50%) sits near its nominal lock at that bench's tone delay (+10.50%), a phase
-# term that MASTER_OFFSET_CODES already carries for the calibrating run, so only the sigma is
-# drawn.
+# term of the master bench and not of the calibrating run, whose nominal change of decision the
+# model takes from the corner's block runs, so only the sigma is drawn.
 MASTER_SIGMA_CODES = 3.23
 STRONGARM_SIGMA_MV = 2.6
 MASTER_SOURCE = (f"{MASTER_SIGMA_CODES} codes rms, the spread of the lock against the slave's ideal code in the "
@@ -418,13 +418,13 @@ def write_report(runs, levels, samples, offsets, minutes):
                   "compiled parameters. Both are drawn from normal spreads with zero mean, which are a model "
                   "estimate of the transistors' mismatch:"),
         "",
-        paragraph(f"- master, added to MASTER_OFFSET_CODES: {MASTER_SOURCE}"),
+        paragraph(f"- master, added to the code at which the model master's decision changes: {MASTER_SOURCE}"),
         paragraph(f"- slicer, added to SLICER_OFFSET: {SLICER_SOURCE}"),
         "",
         paragraph("The master run's mean is its lock at that bench's own tone delay, a phase term that the "
-                  "corner's MASTER_OFFSET_CODES already holds for the calibrating run, so it is not added. The "
-                  "centre is the model biquad's response at the calibrated code against 250 kHz, and the bursts "
-                  "are taken without noise."),
+                  "calibrating run does not see, so it is not added. The model master's nominal change of decision "
+                  "comes from the corner's block runs. The centre is the model biquad's response at the calibrated "
+                  "code against 250 kHz, and the bursts are taken without noise."),
         "",
         "| Figure | Value |",
         "|---|---|",

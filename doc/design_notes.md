@@ -618,10 +618,10 @@ The model and its bench are described in `doc/model.md`. These came up while bui
   250 kHz, 0.77 at 1 MHz). The detector's pole, taken with the preamp in place, already holds
   that loading, so the model counted it twice. Referred to the preamp's own input nodes, the
   first stage gives 8.46 at 250 kHz (7.93 before) and a pole at 4.33 MHz.
-- **The master's offset in codes follows the corner** (-1.72 at tt, +0.87 at slow_cold, +3.65
-  at fast_hot, model bench). It is read from the same calibrating run as the transistors' code,
-  so the model's agreement on the code checks its search and threshold, not the master. The
-  master bench's lock figures (-2.91%, +0.23%, +3.65%) move the same way.
+- **The master's offset in codes followed the corner** (-1.72 at tt, +0.87 at slow_cold, +3.65
+  at fast_hot, model bench, 4 us track). It was read from the same calibrating run as the
+  transistors' code, so the model's agreement on the code checked its search and threshold,
+  not the master. The model's master now follows its own equations (next section).
 - **With the `.noise` estimate the slicer fires on noise alone.** The band-pass output carries
   3.80 mV rms at tt (1 kHz to 20 MHz), about 13.8 uV/sqrt(Hz) at the centre referred to the
   biquad input, against an idle threshold of 0.66 mV. Drawn into the model, this noise gives
@@ -634,6 +634,61 @@ The model and its bench are described in `doc/model.md`. These came up while bui
   xrdummy, 2.5 mV rms each at the output, tt), whose thermal noise reaches the gate almost
   whole at the subcarrier, because 0.5 pF to the pin is 1.3 Mohm there. This is open and
   listed as pending.
+
+### Model master from block runs
+
+The model's master used to turn at the transistor search's own change of decision, and its
+biquad was compared with the standalone slave at the same code, so model_agreement could not
+fail (0.0084%, 0.0006% and 0.208%). It now compares the replica's swing against the divider's
+square with the couplings, hold errors and stored offset of block runs at the corner (`doc/model.md`),
+and model_agreement compares its calibrated centre with the receiver's response at the code
+that the transistors' calibration found. The bench prints the model master's change of decision
+less the slave's ideal code (`model_master_offset_codes`) beside the transistor search's
+(`schematic_master_offset_codes`). Three attempts, each a `signoff sim signoff/teatunewake.toml
+model --samples 0` run at each corner (schematic, 4.5 us track):
+
+| Attempt | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Transistor search's change of decision, code | 30.82 | 31.13 | 37.18 |
+| M1, change of decision, code | 32.04 | 26.30 | 44.09 |
+| M1, centre difference, % | 3.60 | 4.93 | 9.67 |
+| M2, change of decision, code | 31.43 | 32.08 | 33.93 |
+| M2, centre difference, % | 2.37 | 2.39 | 2.90 |
+| M3, change of decision, code | 29.70 | 30.23 | 32.39 |
+| M3, centre difference, % (taken) | 0.099 | 0.050 | **4.04** |
+
+- **M1: steady swings.** The replica run held the detectors tracking from 3.5 us to the end, and
+  the couplings were read as the ratio of steady peak-to-peak swings. The replica side read
+  0.509, 0.533 and 0.485 and the square side 0.541, 0.546 and 0.568. The detector input's
+  capacitance depends on whether the detector is charging, so a steady swing, with the hold
+  above the input most of the time, is not what a detector sees from its release.
+- **M2: peaks from the release.** The replica run now resets and releases the detectors as the
+  logic does (3.5 us reset, 4.5 us track, 10 us steps, released 1.2 us after a tone edge as in
+  every calibrating run), and a pair's level is its mean peak above the clamp level, read as
+  the shape bench reads its top. The square pair's peak rose from 20.73 to 23.18 mV at tt, and
+  the couplings became 0.605 and 0.571.
+- **M3: step 0's difference.** Step 0 stores the held difference of the two pairs with both on
+  the square. The replica pair reads it through cz and its clamp, and peaks 0.487 mV below the
+  square pair at tt (0.499 and 0.471 mV at the other corners). That difference is stored and
+  so returns in every decision. The model's stored offset now holds it beside the comparator's
+  threshold after the store (-0.0004, -0.0004 and -0.025 mV on the comparator deck).
+- **What is left at fast_hot.** The model turns 4.8 codes below the transistors. Read on the
+  master's own detectors in the replica run (scratch copy that saves the holds), a pair's hold
+  error on the replica less that on the square is -1.17 mV at code 24 and -1.40 mV at code 40
+  at tt, and -2.24 mV and -2.62 mV at fast_hot, where the shape bench's probes give -0.53 and
+  -0.80 mV. The shape bench's plateau and cusp do not hold as the master's square and replica
+  do, and the difference grows with the triangle's slope. The hold error on the master's own
+  waveforms would overshoot at tt (about 32 against 30.8), so the search's own steps also move
+  the change, and neither source alone predicts it.
+- **tt and slow_cold meet 2% by two errors that cancel.** The model turns about one code below
+  the transistors (29.70 against 30.82, 30.23 against 31.13), so it settles one code lower (29
+  against 30, 30 against 31). Its gm/C per unit is fitted to the standalone slave, whose centre
+  lies 1.12% and 1.15% above the receiver's at the same code (244.51 against 241.79 kHz at
+  code 30), and one code is about 1.2%.
+- Halving the largest step of the replica and comparator decks (2.5 ns against 5 ns) moved the
+  model's change of decision by 0.001 code at tt and 0.006 code at fast_hot, and the
+  comparator's threshold by under 1 nV.
+- model_agreement stays pending at fast_hot with M3's 4.04%.
 
 ## Tuning master drawn
 
