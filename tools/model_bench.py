@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from tools import deck, measure
-from tools.master_bench import ideal_code
+from tools.master_bench import TICK_TRACK, ideal_code
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -56,7 +56,6 @@ RELEASE_SETTLE_S = 50e-9
 RELEASE_READS = 2
 SHAPE_PHASES = 8
 STROBE_READ_S = 0.4e-6
-TRACK_TICK = 7
 STROBE_TICK = 17
 IVERILOG_MINUTES = 2
 VVP_MINUTES = 5
@@ -161,7 +160,7 @@ def change_of_decision(steps):
 def check_release_phase(time, strobe, supply):
     """The calibrating run must release its detectors at the phase that the replica run uses."""
     for edge in measure.rising_edges(time, strobe, supply / 2):
-        release = edge - (STROBE_TICK - TRACK_TICK) * TICK
+        release = edge - (STROBE_TICK - TICK_TRACK) * TICK
         phase = (release - TONE_DELAY_S) % (TONE_PERIOD_S / 2)
         if abs(phase - RELEASE_PHASE_S) > 0.05e-6:
             raise measure.MeasurementError(f"the detectors were released {phase * 1e6:.3f} us after a tone edge, "

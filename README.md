@@ -25,10 +25,13 @@ wire loads) in ngspice 45, with the logic's synthesised netlist under d_cosim, u
 view says extracted (the drawn master through Magic, capacitance only) or model (the
 real-number model in Icarus with its parameters taken from the schematic at the same corner,
 `doc/model.md`). The tuning master is drawn (`layout/`), with no DRC error and an LVS match, but
-its extracted netlist does not lock at tt, so the channel's benches still simulate its
-schematic (`doc/design_notes.md`, Attempts on the extracted master).
+its extracted netlist does not lock at any corner. With the extracted master in the calibration
+(the tuning blocks and the logic, as the centre and burst benches calibrate) the search rails at
+the top code at every corner, so the centre rows fail as the specification states them (master
+extracted). The rows below simulate the master's schematic (`doc/design_notes.md`, Attempts on
+the extracted master).
 
-The figures come from three runs, named in the last column:
+The figures come from these runs, named in the last column:
 
 - CI: the clean-clone `.ci/run` of commit c7e979a, which took 48.2 minutes on eight
   cores. The channel's run ended SIGNOFF OPEN and so did the master's, with only pending
@@ -40,11 +43,19 @@ The figures come from three runs, named in the last column:
 - CI2: the clean-clone `.ci/run` of commit 8acfcca (4.5 us track), which passed in 83 minutes
   while three runs of another analysis shared the eight cores. The channel's run and the
   master's ended SIGNOFF OPEN, with only pending rows failing.
-- sweep: `make model-sweep RUNS=build/signoff/teatunewake` on the CI run's model folders.
+- model: `signoff sim signoff/teatunewake.toml model --corner CORNER --samples 0` at each
+  corner on the code of commit bf4b29c, whose model master takes its comparison from block runs.
+- sweep: `make model-sweep` on the model folders of that model run.
+- extracted: the centre bench's calibrating deck (`benches/calibrate.sp`) at each corner with
+  the master's netlist from `signoff extract signoff/cal_master.toml cal_master` in place of its
+  schematic, on the code of commit bf4b29c (scratch configuration, `signoff sim`). A run of the
+  whole-channel deck (`benches/calib.sp`) with the extracted master did not finish within its
+  40 minutes on a loaded machine, and a second try was ended after 30 minutes.
 
 | Figure (bench) | Limit | View | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
 | Centre error after calibration, % (centre) | at most 5 | schematic | 3.29 | 0.67 | 3.13 | CI2 |
+| Centre error after calibration, master extracted (calibration of the centre bench) | at most 5 | extracted | **fails**, the search rails at the top code (63) | **fails**, the same | **fails**, the same | extracted |
 | Calibrated code (centre) | unrailed | schematic | 30 | 31 | 37 | CI2 |
 | Uncalibrated centre error at code 32, % (centre) | printed | schematic | 0.95 | 1.87 | 2.56 | CI |
 | Rejection at 125 kHz, dB (centre) | at least 12 | schematic | 15.77 | 15.73 | 17.24 | CI |
@@ -62,15 +73,20 @@ The figures come from three runs, named in the last column:
 | Hold error spread over plateau, cusp and eight release phases, % of swing (detector_shape) | at most 0.3 | schematic | **3.66** | **3.31** | **4.72** | CI2 |
 | Master lock, % (master, signoff/cal_master.toml) | within 5 | extracted | **no lock** (cmp 0 at codes 28 to 52, input -760 to -787 mV) | **no lock** (cmp 0 at codes 25 to 49, input -229 to -344 mV) | **no lock** (cmp 0 at codes 29 to 53, input -653 to -659 mV) | CI |
 | Logic bench failures and unknown outputs after reset (logic, Icarus) | 0 | RTL and gates | 0 and 0 | | | CI |
-| Calibrated centre, model against schematic, % (model) | at most 2 | model | 0.0084 | 0.0006 | 0.208 | CI |
-| Burst cycles 5 to 8 with one edge at -50 dBm (model) | 4, stretch | model | 4 | 4 | 4 | CI |
-| Rising slicer edges in 1 ms, no RF, noise estimate (model) | printed | model | 0 | 0 | 0 | CI |
+| Calibrated centre, model against the receiver at the transistors' code, % (model) | at most 2 | model and schematic | 0.099 | 0.050 | **4.04** | model |
+| Master's change of decision less the slave's ideal code, codes (model) | printed | schematic | -1.04 | +1.63 | +4.19 | model |
+| The same, the model master from block runs (model) | printed | model | -2.16 | +0.73 | -0.60 | model |
+| Burst cycles 5 to 8 with one edge at -50 dBm (model) | 4, stretch | model | 4 | 4 | 4 | model |
+| Rising slicer edges in 1 ms, no RF, noise estimate (model) | printed | model | 0 | 0 | 0 | model |
 | Sensitivity, 1 dB steps, without / with noise, dBm | printed | model | -58 / -58 | -60 / -60 | -55 / -55 | sweep |
-| Centre error in 40 mismatch samples at tt, worst, % | at most 8 | model | **-10.54** (4 of 40 over 8) | | | sweep |
+| Centre error in 40 mismatch samples at tt, worst, % | at most 8 | model | **-10.54** (5 of 40 over 8) | | | sweep |
 
 The dac, ota and detector benches' figures are in the datasheet (`doc/datasheet.md`), and
 their figures at the crossings in `doc/design_notes.md` (Corners and crossings). Bold figures
-miss their limit. The master's lock moves with the tone's phase at the release of its
+miss their limit. The model misses its agreement with the transistors at fast_hot, where it
+settles five codes low. At tt and slow_cold it settles one code below the transistors and its
+slave-fitted gm/C puts its centre about 1.1% above the receiver's, so the two errors cancel
+(`doc/model.md`). The master's lock moves with the tone's phase at the release of its
 detectors, which the offset storage cannot see. With the 4 us track and the tone delayed 1.5 us
 the centre bench missed 5% at fast_hot (+11.43%, scratch run in `signoff/pending`). The other
 figures of the CI column come from the 4 us track, and the track run reproduced the calib
@@ -142,7 +158,7 @@ shared the machine's eight cores:
 | centre | calibration by the tuning blocks, then two AC runs of the receiver | 4.1 min (plan: 2 min) |
 | calib | whole-channel calibration, then 26 us of listening | 11.3 min (plan: 3 min) |
 | burst | calibration by the tuning blocks, then 22 us idle and eight cycles of RF | 5.1 min and 19.4 min (plan: 20 min) |
-| model | calibration by the tuning blocks, slave AC at 64 codes, receiver AC and noise, 6.5 us of RF, then Icarus | 5.9 to 7.3 min (plan: 10 min) |
+| model | calibration by the tuning blocks, slave AC at 64 codes, receiver AC and noise, the master at two codes, the detector shape and comparator decks, 6.5 us of RF, then Icarus | 9.1 to 9.5 min (plan: 10 min) |
 
 The centre and burst benches calibrate with the bias, DAC, master and logic alone, which at
 mismatch seeds 1 to 4 found the same codes and centres as the whole channel in half the time
@@ -156,8 +172,9 @@ three cores, where the master bench on the extracted master took 2502 s (the sla
 three search runs at each corner). The earlier run of e1a5330 took 50.6 minutes, and there the
 master bench stopped at its 30 minutes, with a search run taking 13 to 16 minutes.
 
-`make model-sweep` took 2.2 minutes on the model folders of that CI run, and 12.7 minutes
-when it ran the model bench at the three corners itself, two at a time (`SWEEP_JOBS=2`).
+`make model-sweep` took 3.0 minutes on the model run's folders (sweep), and 12.7 minutes
+when it ran the model bench at the three corners itself, two at a time (`SWEEP_JOBS=2`), before
+the model bench gained its master's block runs.
 
 ## Documents
 

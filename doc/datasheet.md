@@ -78,32 +78,40 @@ the extracted master (its layout through Magic, capacitance only, the other cell
 schematics) and the model (the real-number model in Icarus with the corner's parameters taken
 from the schematic). The runs are:
 
-- CI: the clean-clone `.ci/run` of commit c7e979a (both configurations, whole).
+- CI: the clean-clone `.ci/run` of commit c7e979a (both configurations, whole, 4 us track).
+- track: `signoff sim` runs of each bench at each corner (`--samples 0`) on the schematic with
+  the detectors reset for 3.5 us and tracking for 4.5 us, before commit 8acfcca.
+- CI2: the clean-clone `.ci/run` of commit 8acfcca (both configurations, whole, 4.5 us track).
 - master: the master bench (`signoff sim signoff/teatunewake.toml master`) at tone delay 0 on
   the master of commit e1965ab, which is unchanged since.
-- sweep: `make model-sweep RUNS=build/signoff/teatunewake` on the model bench's folders of the
-  CI run (`doc/model_sweep.md`).
+- model: the model bench (`signoff sim signoff/teatunewake.toml model --samples 0`) at each
+  corner on the code of commit bf4b29c.
+- sweep: `make model-sweep` on the model bench's folders of that model run
+  (`doc/model_sweep.md`).
+- extracted: the centre bench's calibrating deck at each corner with the master's extracted
+  netlist in place of its schematic, on the code of commit bf4b29c (scratch configuration).
 
 | Figure (bench) | Limit | View | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| Centre error after calibration, % (centre) | at most 5 | schematic | 3.29 | 0.53 | 1.99 | CI |
-| Calibrated code (centre) | unrailed | schematic | 30 | 30 | 36 | CI |
+| Centre error after calibration, % (centre) | at most 5 | schematic | 3.29 | 0.67 | 3.13 | CI2 |
+| Centre error after calibration, master extracted (calibration of the centre bench) | at most 5 | extracted | **fails**, the search rails at the top code (63) | **fails**, the same | **fails**, the same | extracted |
+| Calibrated code (centre) | unrailed | schematic | 30 | 31 | 37 | CI2 |
 | Uncalibrated centre error at code 32, % (centre) | printed | schematic | 0.95 | 1.87 | 2.56 | CI |
-| Centre error in 40 mismatch samples, worst, % (centre) | at most 8 | schematic | **12.44** (3 of 40 over 8) | | | CI |
-| Centre error in 40 mismatch samples of the model, worst, % | at most 8 | model | **-10.54** (4 of 40 over 8) | | | sweep |
+| Centre error in 40 mismatch samples, worst, % (centre) | at most 8 | schematic | **12.44** (2 of 40 over 8) | | | CI2 |
+| Centre error in 40 mismatch samples of the model, worst, % | at most 8 | model | **-10.54** (5 of 40 over 8) | | | sweep |
 | Rejection at 125 kHz / 500 kHz, dB (centre) | at least 12 | schematic | 15.8 / 17.4 | 15.7 / 17.4 | 17.2 / 16.2 | CI |
 | DAC range down / up from code 32, % (dac) | at least 35 | schematic | 37.8 / 36.3 | 37.8 / 36.2 | 37.4 / 36.0 | CI |
 | Largest DAC step, % (dac) | at most 2 | schematic | 1.91 | 1.90 | 1.87 | CI |
 | cal_done after reset release, us (calib) | at most 100 | schematic | 82.0 | 82.0 | 82.0 | CI |
-| Calibrated code, whole channel (calib) | unrailed | schematic | 30 | 29 | 36 | CI |
+| Calibrated code, whole channel (calib) | unrailed | schematic | 30 | 31 | 37 | track |
 | Listening current, uA (calib) | at most 25 at tt | schematic | 15.5 | 13.2 | 19.0 | CI |
 | Slicer edges after cal_done, no RF (calib) | 0 | schematic | 0 | 0 | 0 | CI |
 | Burst at -42 dBm, cycles 5 to 8 with one edge (burst) | 4 | schematic | 4 | 4 | 4 | CI |
-| Burst at -50 dBm, the same count (model) | 4, stretch | model | 4 | 4 | 4 | CI |
-| Sensitivity with the noise estimate, dBm (model) | printed | model | -58 | -60 | -54 | CI |
+| Burst at -50 dBm, the same count (model) | 4, stretch | model | 4 | 4 | 4 | model |
+| Sensitivity with the noise estimate, dBm (model) | printed | model | -58 | -60 | -54 | model |
 | Sensitivity in 1 dB steps, without / with noise, dBm | printed | model | -58 / -58 | -60 / -60 | -55 / -55 | sweep |
-| Rising slicer edges in 1 ms without RF, with noise (model) | printed | model | 0 | 0 | 0 | CI |
-| Calibrated centre, model against schematic, % (model) | at most 2 | model | 0.0084 | 0.0006 | 0.208 | CI |
+| Rising slicer edges in 1 ms without RF, with noise (model) | printed | model | 0 | 0 | 0 | model |
+| Calibrated centre, model against the receiver at the transistors' code, % (model) | at most 2 | model and schematic | 0.099 | 0.050 | **4.04** | model |
 | Master lock against the slave's ideal code, % (master) | within 5 | schematic | -2.91 | +0.23 | +3.65 | master |
 | Master lock, % (master) | within 5 | extracted | **no lock** (cmp 0 at codes 28 to 52, input -760 to -787 mV) | **no lock** (cmp 0 at codes 25 to 49, input -229 to -344 mV) | **no lock** (cmp 0 at codes 29 to 53, input -653 to -659 mV) | CI |
 | CMFB phase margin, deg (ota) | at least 45 | schematic | 58.1 | 61.6 | 55.6 | CI |
@@ -111,16 +119,20 @@ from the schematic). The runs are:
 | Logic bench failures, unknown outputs after reset (logic) | 0 | RTL and gates, Icarus | 0, 0 | | | CI |
 | Setup / hold slack of the routed logic, ns (flow) | at least 0 | slow and fast Liberty, 5% derate | 398.4 / 0.105 | | | CI |
 
-Bold figures miss their limit. The centre error under mismatch and the master's lock on the
-extracted netlist are open, with their attempts, in `doc/design_notes.md` and
-`signoff/pending`. The master bench's schematic lock also moves with the tone's phase, from
--2.91% to +10.50% at tt over eight delays. The model's mismatch samples draw only the master's
-and the slicer's offsets, from spreads measured on the schematic.
+Bold figures miss their limit. The centre error under mismatch, the centre error with the
+master extracted, the master's lock on the extracted netlist and the model's agreement at
+fast_hot are open, with their attempts, in `doc/design_notes.md` and `signoff/pending`. At tt
+and slow_cold the model settles one code below the transistors, and its slave-fitted gm/C puts
+its centre about 1.1% above the receiver's, so the two errors cancel there (`doc/model.md`).
+The master bench's schematic lock also moves with the tone's phase, from -1.96% to +10.24% at
+tt over seven of eight delays with the 4.5 us track (track). The model's mismatch samples draw
+only the master's and the slicer's offsets, from spreads measured on the schematic.
 
 The noise is an estimate. ngspice's devices are silent in transient, so the model injects the
 front end's and biquad's input-referred noise from `.noise` at the corner as seeded samples. At
-slow_cold the slicer's idle threshold is only 2.8 times that noise, and of noise seeds 2 to 5
-two gave one false edge in a millisecond (scratch model runs). The sensitivity is the same with
+slow_cold the slicer's idle threshold is only 2.9 times that noise (model run), and of noise
+seeds 2 to 5 two gave one false edge in a millisecond (scratch model runs before the model
+master took its comparison from block runs). The sensitivity is the same with
 and without the noise, because the threshold sits above it. The model leaves out the OTAs'
 output limit, so it reads high at slow_cold.
 
@@ -135,7 +147,7 @@ output limit, so it reads high at slow_cold.
 The tuning master is drawn by `layout/cal_master.py` on klayout.db with the kit's PCells. It is
 259.3 um by 583.3 um (151,257 um2 in the CI run), with no DRC error and an LVS match, and
 Magic extracts 7,306 fF of wiring capacitance over all its nets. The channel's benches still simulate the
-master's schematic, because the extracted master does not lock at tt.
+master's schematic, because the extracted master does not lock at any corner.
 
 ![Layout of the tuning master](plots/cal_master_layout.png)
 

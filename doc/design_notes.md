@@ -768,6 +768,15 @@ no change of decision at any corner. Every decision was 0, over codes 28 to 52 a
 input -760 to -787 mV), 25 to 49 at slow_cold (-229 to -344 mV) and 29 to 53 at fast_hot (-653
 to -659 mV). The schematic's master bench locks at -2.91%, +0.23% and +3.65% at tone delay 0.
 
+With the extracted master (`signoff extract signoff/cal_master.toml cal_master`, present
+drawing) in the centre bench's calibrating deck, that is the tuning blocks and the logic under
+d_cosim, the search railed at code 63 at every corner, with cal_done at 82 us (scratch
+configuration on the code of commit bf4b29c). The centre rows therefore fail as the
+specification states them, with the master extracted. The calibrating deck took 53 to 62
+minutes a corner on a machine running some fifteen simulations. The whole-channel deck with
+the extracted master stopped at its 40-minute limit at every corner there, and a second try
+was ended after 30 minutes to free the machine for CI.
+
 The comparison moves 0.3 to 0.4 mV of held difference a code, and the drawn master's wiring
 and the tone's phase move it by several mV, by different amounts at each corner. Layout alone
 does not close this. The master needs a comparison with several times the signal a code (R9)
