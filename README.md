@@ -172,6 +172,14 @@ three cores, where the master bench on the extracted master took 2502 s (the sla
 three search runs at each corner). The earlier run of e1a5330 took 50.6 minutes, and there the
 master bench stopped at its 30 minutes, with a search run taking 13 to 16 minutes.
 
+A clean-clone `.ci/run` of the code of commit 9c61a45 (with a draft of its documents), with an
+empty HOME, passed in 73.6 minutes, its first hour shared with three to six other simulations
+(load near 18 on eight cores). The channel's
+signoff run took 4272 s for its rows and ended SIGNOFF OPEN with 20 of 23 spec items passed,
+the other three pending, and 3 of 3 faults caught. The master's configuration ended SIGNOFF
+OPEN, its tt search run on the extracted master stopping at the bench's 30 minutes. The run was
+not repeated on an idle machine.
+
 `make model-sweep` took 3.0 minutes on the model run's folders (sweep), and 12.7 minutes
 when it ran the model bench at the three corners itself, two at a time (`SWEEP_JOBS=2`), before
 the model bench gained its master's block runs.
