@@ -21,9 +21,11 @@ EDGE = 1e-9
 # square edge, on a triangle's peak.
 TONE_DELAY = 1.0e-6
 MAX_STEP = 5e-9
-# Ticks of a step, as in cal_logic: the detectors track from TICK_TRACK and share from TICK_SHARE.
+# Ticks of a step, as in cal_logic: the detectors track from TICK_TRACK, share from TICK_SHARE
+# and are compared at TICK_STROBE.
 TICK_TRACK = 7
 TICK_SHARE = 16
+TICK_STROBE = 17
 OFFSETS = (4, -4, 2, -2, 3, -1, 1, 0)
 
 
@@ -78,7 +80,7 @@ def sequence(codes, supply):
     for start in starts:
         reset += [(start, 1), (start + TICK_TRACK * TICK, 0)]
         share += [(start, 0), (start + TICK_SHARE * TICK, 1)]
-        strobe += [(start + 17 * TICK, 1), (start + 18 * TICK, 0)]
+        strobe += [(start + TICK_STROBE * TICK, 1), (start + (TICK_STROBE + 1) * TICK, 0)]
     reset.append((done, 1))
     share.append((done, 0))
     lines = [
@@ -114,7 +116,7 @@ def search_run(folder, header, netlist, supply, codes, tone_delay, max_step, nam
         steps.append({
             "code": code,
             "decision": np.interp(start + 19 * TICK, time, cmp) > supply / 2,
-            "input": np.interp(start + 17 * TICK - 5e-9, time, difference),
+            "input": np.interp(start + TICK_STROBE * TICK - 5e-9, time, difference),
             "replica": np.trapezoid(replica[track], time[track]) / (time[track][-1] - time[track][0]),
         })
     window = (time >= done + 15e-6) & (time <= done + 20e-6)

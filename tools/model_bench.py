@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from tools import deck, measure
-from tools.master_bench import TICK_TRACK, ideal_code
+from tools.master_bench import PERIOD, TICK, TICK_SHARE, TICK_STROBE, TICK_TRACK, ideal_code
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -26,7 +26,6 @@ KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/
 TARGET_HZ = 250e3
 BASE_UNITS = 52
 CODES = 64
-TICK = 500e-9
 CYCLES = 8
 PERIOD_S = 4e-6
 STEP_S = 2e-9
@@ -45,18 +44,17 @@ REPLICA_CODES = (24, 40)
 REPLICA_ZERO_S = 28e-6
 REPLICA_CHANGE_S = 48e-6
 REPLICA_STOP_S = 80e-6
-# Steps of the logic: 3.5 us of reset, then the detectors track for 4.5 us. In every
-# calibrating run the detectors are released 1.2 us after a tone edge (modulo half a period).
-STEP_PERIOD_S = 10e-6
-RESET_S = 3.5e-6
-TRACK_S = 4.5e-6
+# Steps of the logic, as the master bench drives them. In every calibrating run the detectors
+# are released 1.2 us after a tone edge (modulo half a period).
+STEP_PERIOD_S = PERIOD
+RESET_S = TICK_TRACK * TICK
+TRACK_S = (TICK_SHARE - TICK_TRACK) * TICK
 RELEASE_PHASE_S = 1.2e-6
 TONE_DELAY_S = 0.3e-6
 RELEASE_SETTLE_S = 50e-9
 RELEASE_READS = 2
 SHAPE_PHASES = 8
 STROBE_READ_S = 0.4e-6
-STROBE_TICK = 17
 IVERILOG_MINUTES = 2
 VVP_MINUTES = 5
 
@@ -160,7 +158,7 @@ def change_of_decision(steps):
 def check_release_phase(time, strobe, supply):
     """The calibrating run must release its detectors at the phase that the replica run uses."""
     for edge in measure.rising_edges(time, strobe, supply / 2):
-        release = edge - (STROBE_TICK - TICK_TRACK) * TICK
+        release = edge - (TICK_STROBE - TICK_TRACK) * TICK
         phase = (release - TONE_DELAY_S) % (TONE_PERIOD_S / 2)
         if abs(phase - RELEASE_PHASE_S) > 0.05e-6:
             raise measure.MeasurementError(f"the detectors were released {phase * 1e6:.3f} us after a tone edge, "
