@@ -177,8 +177,11 @@ empty HOME, passed in 73.6 minutes, its first hour shared with three to six othe
 (load near 18 on eight cores). The channel's
 signoff run took 4272 s for its rows and ended SIGNOFF OPEN with 20 of 23 spec items passed,
 the other three pending, and 3 of 3 faults caught. The master's configuration ended SIGNOFF
-OPEN, its tt search run on the extracted master stopping at the bench's 30 minutes. The run was
-not repeated on an idle machine.
+OPEN, its tt search run on the extracted master stopping at the bench's 30 minutes. A second
+clean-clone `.ci/run`, of commit f2d44b3 on an otherwise idle machine, passed in 65.0 minutes,
+over the 60 minutes that the whole run is meant to stay within. The channel's signoff run took
+3776 s for its rows and the master's configuration 3416 s beside it, where the master bench's
+three search runs a corner on the extracted master are the longest job.
 
 `make model-sweep` took 3.0 minutes on the model run's folders (sweep), and 12.7 minutes
 when it ran the model bench at the three corners itself, two at a time (`SWEEP_JOBS=2`), before
